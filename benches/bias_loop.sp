@@ -5,7 +5,7 @@ bias_loop phase margin of the bias error-amplifier loop in both ranges
 
 * the front end wired as in rxfe_top, which this list must follow, but with vb and vbr
 * apart so that the loop can be broken between them
-xcore vcclna vcc 0 rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vbr vblo rxfe_lna_core
+xcore vcclna vcc 0 rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vbr vblo bp rxfe_lna_core
 xmixer vcc 0 lna_out lop lon ifp ifn ifc vb range rxfe_mixer
 xlobuf vcc 0 loin lop lon vblo rxfe_lobuf
 xlg lgin base rxfe_coil l=1.83n f0=5.8g

@@ -32,7 +32,7 @@ CIRCUIT = """\
 * core
 * The netlist holds the core alone. The mixer's base feed would draw up to about 15 uA
 * from vb (hl, hot), small beside the 120 to 140 uA in the error amplifier's load, so it is left out.
-xcore vcclna vcc 0 rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vb vblo rxfe_lna_core
+xcore vcclna vcc 0 rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vb vblo bp rxfe_lna_core
 rsource rfin 0 50
 
 * coils copied from rxfe_top, because the dc loss of ls sets the current that the replica copies
@@ -84,7 +84,7 @@ def control(points):
             "let ivcc = -i(vlna)",
             f"let ibase = {BASE_CURRENT}",
             "let droprf = v(vb) - v(base)",
-            "let droprnf = v(vb) - v(xcore.xbias.bp)",
+            "let droprnf = v(vb) - v(bp)",
             f'echo "{search.TAG} {step} {range_name} {code} {temp:g} {vdd:g} $&ivcc $&ibase $&droprf $&droprnf"',
             "",
         ]

@@ -1,5 +1,5 @@
 * rxfe_bias
-.subckt rxfe_bias vcc gnd iref range trim3 trim2 trim1 trim0 vb vbr vblo
+.subckt rxfe_bias vcc gnd iref range trim3 trim2 trim1 trim0 vb vbr vblo bp
 
 * reference diode, 10 units at 5 uA for 50 uA in
 xqr1 iref iref er1 gnd npn13G2 Nx=5
@@ -91,8 +91,4 @@ xqlo vblo vblo elo gnd npn13G2 Nx=1
 xrelo elo gnd gnd rppd w=0.5u l=6.3u $ 3.5 kohm lifts vblo to 1.1 V, so the lo pair emitters sit higher
 xcblo vblo gnd cap_cmim w=36u l=36u $ 2 pF
 
-* wiring
-cw_vb vb gnd 10f
-cw_aref aref gnd 8f
-cw_brep brep gnd 4f
 .ends rxfe_bias

@@ -39,9 +39,4 @@ xminvp rangeb range vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xminvn rangeb range gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xct lna_out gnd cap_cmim w=20u l=20u $ 600 fF, resonates with lload
 
-* wiring
-cw_base base gnd 8f
-cw_emit emit gnd 8f
-cw_c1 c1 gnd 6f
-cw_out lna_out gnd 10f
 .ends rxfe_lna

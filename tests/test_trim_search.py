@@ -208,7 +208,7 @@ def test_sweep_with_a_missing_code_fails():
 
 TOP = """\
 .subckt rxfe_top vcclna vcc gnd rfin loin ifp ifn iref range trim3 trim2 trim1 trim0
-xcore vcclna vcc gnd rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vb vblo rxfe_lna_core
+xcore vcclna vcc gnd rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vb vblo bp rxfe_lna_core
 xlload vcclna lna_out rxfe_coil l=0.7n f0=5.8g
 xlg lgin base rxfe_coil l=1.6n f0=5.8g $ held near 1.5 nH by cex
 xls emit gnd rxfe_coil l=0.16n f0=5.8g
