@@ -1,10 +1,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rxfe.toml
+CORE := signoff/rxfe_core.toml
+RECORDS := benches/records.toml
 CORNERS := tt ss_cold ss_hot ff_cold
+CROSSINGS := ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_hot_high
+GDS := build/gds/rxfe_lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: deps test chain density signoff pending trim-mc clean
+.PHONY: deps test chain density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -13,26 +17,61 @@ test: deps
 	$(PYTHON) -m pytest -q
 
 # main job: the whole chain in the low-power range at typical
-chain:
+chain: layout
 	$(SIGNOFF) sim $(CONFIG) chain_lp --corner tt
 
 # input device sizing, then the chosen network at every corner
-density: deps
+density: deps layout
 	$(PYTHON) scripts/density.py --corner $(CORNERS)
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) lna_sp --corner $$corner || exit 1; \
 		$(SIGNOFF) sim $(CONFIG) lna_iip3 --corner $$corner || exit 1; \
 	done
 
-signoff:
+layout: $(GDS)
+
+$(GDS): layout/rxfe_lna_core.py ip/rxfe_lna_core.spice ip/rxfe_lna.spice ip/rxfe_bias.spice
+	$(PYTHON) layout/rxfe_lna_core.py
+
+# latch-up tie distance and wide-line spaces of the drawn core
+rules: layout
+	$(PYTHON) layout/rule_margins.py $(GDS)
+
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE)
 
 pending:
 	cat signoff/pending
 
-# production trim over 300 fixed-seed mismatch samples at typical
-trim-mc:
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300
+# records outside CI
+
+# production trim over 300 fixed-seed mismatch samples
+trim-mc: layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300 --out build/records/trim-mc
+
+# vcclna current from -40 to 85 C with the codes found at 27 C and 1.5 V
+temp-sweep: layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at temp=-40,-15,10,35,60,85 --out build/records/temp-sweep
+
+# input 1 dB compression of the chain in both ranges at typical
+compression: layout
+	$(SIGNOFF) sim $(RECORDS) compression --corner tt --at rng=0,1 --out build/records/compression
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossings: layout
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim $(RECORDS) band lna_sp lna_noise bias_loop supply_step trim --samples 0 --corner $$corner --out build/records/crossings/$$corner || exit 1; \
+		$(SIGNOFF) sim $(RECORDS) vce --corner $$corner --at vdd=1.6 --out build/records/crossings/$$corner-vce || exit 1; \
+	done
+
+# supply to vcclna current transfer from 1 kHz to 1 GHz in both ranges
+supply-transfer: layout
+	$(SIGNOFF) sim $(RECORDS) supply_transfer --corner tt --out build/records/supply-transfer
+
+# q1 current and the split of the lo buffer tail
+operating-point: layout
+	$(SIGNOFF) sim $(RECORDS) operating_point --corner tt --out build/records/operating-point
 
 clean:
 	rm -rf build

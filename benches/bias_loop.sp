@@ -3,16 +3,9 @@ bias_loop phase margin of the bias error-amplifier loop in both ranges
 .include harness.inc
 .param rng=0 code=6
 
-* the front end wired as in rxfe_top, which this list must follow, but with vb and vbr
-* apart so that the loop can be broken between them
+* the front end as in rxfe_top, but with vb and vbr apart so that the loop can be broken between them
 xcore vcclna vcc 0 rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vbr vblo bp rxfe_lna_core
-xmixer vcc 0 lna_out lop lon ifp ifn ifc vb range rxfe_mixer
-xlobuf vcc 0 loin lop lon vblo rxfe_lobuf
-xlg lgin base rxfe_coil l=1.83n f0=5.8g
-xls emit 0 rxfe_coil l=0.22n f0=5.8g
-xlload vcclna lna_out rxfe_coil l=0.7n f0=5.8g
-xlifp ifp ifc rxfe_coil l=15n f0=644meg
-xlifn ifn ifc rxfe_coil l=15n f0=644meg
+.include frontend.inc
 
 * rf and lo pins terminated, quiescent
 rrf rfin 0 50

@@ -4,6 +4,9 @@ chain_lp conversion gain of the whole front end at the 644 MHz bin
 .include harness.inc
 .param vdd=1.5 rng=0 code=6
 
+* the if tank and the switch bases settle within about 15 periods
+.param fif=644meg first=16 last=24
+
 xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
 
 * rf at -40 dBm and lo at -5 dBm available from 50 ohm
@@ -12,6 +15,6 @@ rrf rfsrc rfin 50
 vlo losrc 0 dc 0 sin(0 0.35566 5152meg)
 rlo losrc loin 50
 
-.tran 2p 28n 0 2p
+.tran 2p 37.5n 0 2p
 .include meas/if_bin.inc
 .end

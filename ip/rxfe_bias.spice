@@ -47,10 +47,12 @@ xqp1 brep bp erep gnd npn13G2 Nx=1
 xqp2 brep bp erep gnd npn13G2 Nx=1
 xqp3 brep bp erep gnd npn13G2 Nx=1
 xqp4 brep bp erep gnd npn13G2 Nx=1
-xrnf vbr bp gnd rppd w=0.5u l=76.7u $ 10 x r_f, so both base drops follow beta
+xrnf vbr bp gnd rppd w=0.5u l=153.5u $ 10 x r_f, so both base drops follow beta
+xcnf vbr bp cap_cmim w=18u l=18u $ 0.5 pF bypasses the feed inside the loop, whose pole with the replica's miller capacitance sat near 16 MHz
 xrne erep gnd gnd rsil w=10u l=10u $ 8 ohm, 10 x the 0.8 ohm dc loss of ls
 xrp1 vcc brep1 gnd rppd w=2u l=2.2u $ hl tap, 3/8 of the string
 xrp2 brep1 brep gnd rppd w=2u l=3.8u
+xmp2 brep1 rangeb brep vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=5.1p ps=17.36u pd=26.04u $ shorts the lower string in hl, so the replica stays out of saturation at 1.4 V
 
 * range select
 xmip rangeb range vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -69,19 +71,25 @@ xqbh1 o1b aref eh gnd npn13G2 Nx=1
 xqbh2 o1b aref eh gnd npn13G2 Nx=1
 xrth eh th gnd rppd w=0.5u l=110u
 xmth th range gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrl1a vcc o1a gnd rppd w=0.5u l=93.5u $ 50 kohm, dc gain back at low gm1
+* The loads are twice the tail resistor. The tail current then follows vcc less the
+* reference drop and one vbe, so o1a and o1b sit near vbe plus the reference drop at
+* any supply, and the second stage keeps its collector-emitter voltage.
+xrl1a vcc o1a gnd rppd w=0.5u l=230.8u $ 120 kohm
 * The unused output o1b still drives vb through qc2 and qc1 as a common-base path that
 * bypasses the miller capacitor. It is held at ac ground to keep that path out of the loop.
-xco1b o1b vcc cap_cmim w=110u l=110u $ 18 pF
-xrl1b vcc o1b gnd rppd w=0.5u l=93.5u
+xco1b o1b gnd cap_cmim w=110u l=110u $ 18 pF
+xrl1b vcc o1b gnd rppd w=0.5u l=230.8u
 
 * second stage drives the common base node
 xqc1 vb o1a e2 gnd npn13G2 Nx=2
-xqc2 c2 o1b e2 gnd npn13G2 Nx=2
-xrt2 e2 gnd gnd rppd w=1u l=8.2u $ 2.2 kohm, 200 uA tail
-xrl2 vcc vb gnd rppd w=0.5u l=9.35u $ 5 kohm, also feeds every base current
-xrl2b vcc c2 gnd rppd w=0.5u l=9.35u
-xcm vb cz cap_cmim w=82u l=82u $ miller, 10 pF
+xqc2 vcc o1b e2 gnd npn13G2 Nx=2
+xrt2 e2 gnd gnd rppd w=2u l=2.7u $ 400 ohm, 400 uA tail, so a supply edge moves o1a little
+* The load of vb is fed through a low-pass from vcc, so that a supply edge reaches vb more
+* slowly than the loop can follow.
+xrl2f vcc vbf gnd rppd w=0.5u l=4.6u $ 2.5 kohm
+xrl2 vbf vb gnd rppd w=0.5u l=4.6u $ 2.5 kohm, the load also feeds every base current
+xcvbf vbf gnd cap_cmim w=115u l=115u $ 20 pF
+xcm vb cz cap_cmim w=58u l=58u $ miller, 5 pF
 xrz cz o1a gnd rppd w=2u l=2u $ 260 ohm near 1/gm2, cancels the right-half-plane zero
 xcvb vb gnd cap_cmim w=60u l=60u $ 5.4 pF, rf ground at the base feeds
 

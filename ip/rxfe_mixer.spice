@@ -3,29 +3,29 @@
 
 * rf coupling and base feed
 xcrf rf q3b cap_cmim w=32e-6 l=32e-6 $ 1.5 pf, small beside the input of q3 at 5.8 ghz
-xrf3 vb q3b gnd rppd w=1e-6 l=25.7e-6 $ 6.67 kohm, r_f scaled by 40/24 so the feed drop matches q1
+xrf3 vb q3b gnd rppd w=1e-6 l=51e-6 $ 13.3 kohm, r_f scaled by 40/24 so the feed drop matches q1
 
-* gm device, degenerated per instance to bound its current at the largest test input
-* Four of the six instances are switched off in hl, so that the mixer current stays near
-* its lp value while vb rises, and the if swing at the largest test input stays small
+* gm device, six legs
+* In lp a wide nmos shorts each leg's degeneration for gain. In hl the legs carry about
+* twice the current through their rsil, which holds the mixer out of compression.
 xq3a tail q3b e3a gnd npn13G2 Nx=4 $ 24 units at the q1 density in lp
 xq3b tail q3b e3b gnd npn13G2 Nx=4
 xq3c tail q3b e3c gnd npn13G2 Nx=4
 xq3d tail q3b e3d gnd npn13G2 Nx=4
 xq3e tail q3b e3e gnd npn13G2 Nx=4
 xq3f tail q3b e3f gnd npn13G2 Nx=4
-xre3a e3a s3a gnd rsil w=1e-6 l=1.2e-6 $ about 13 ohm each, with the switch about 30 ohm
-xre3b e3b s3b gnd rsil w=1e-6 l=1.2e-6
-xre3c e3c s3c gnd rsil w=1e-6 l=1.2e-6
-xre3d e3d s3d gnd rsil w=1e-6 l=1.2e-6
-xre3e e3e s3e gnd rsil w=1e-6 l=1.2e-6
-xre3f e3f s3f gnd rsil w=1e-6 l=1.2e-6
-xms3a s3a vcc gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=5.1p ps=17.36u pd=26.04u $ always on, matches the switched legs
-xms3b s3b vcc gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=5.1p ps=17.36u pd=26.04u
-xms3c s3c rangeb gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=5.1p ps=17.36u pd=26.04u
-xms3d s3d rangeb gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=5.1p ps=17.36u pd=26.04u
-xms3e s3e rangeb gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=5.1p ps=17.36u pd=26.04u
-xms3f s3f rangeb gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=5.1p ps=17.36u pd=26.04u
+xre3a e3a gnd gnd rsil w=1e-6 l=7.6e-6 $ 60 ohm, 35 mV at the hl leg current
+xre3b e3b gnd gnd rsil w=1e-6 l=7.6e-6
+xre3c e3c gnd gnd rsil w=1e-6 l=7.6e-6
+xre3d e3d gnd gnd rsil w=1e-6 l=7.6e-6
+xre3e e3e gnd gnd rsil w=1e-6 l=7.6e-6
+xre3f e3f gnd gnd rsil w=1e-6 l=7.6e-6
+xms3a e3a rangeb gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=7.48p ps=34.72u pd=36.74u $ about 7 ohm, on in lp
+xms3b e3b rangeb gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=7.48p ps=34.72u pd=36.74u
+xms3c e3c rangeb gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=7.48p ps=34.72u pd=36.74u
+xms3d e3d rangeb gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=7.48p ps=34.72u pd=36.74u
+xms3e e3e rangeb gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=7.48p ps=34.72u pd=36.74u
+xms3f e3f rangeb gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=7.48p ps=34.72u pd=36.74u
 
 * range select
 xmip rangeb range vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -40,9 +40,12 @@ xclo4 lop b4 cap_cmim w=20e-6 l=20e-6 $ 0.6 pf, several times the switch input c
 xclo5 lon b5 cap_cmim w=20e-6 l=20e-6 $ same as xclo4
 
 * if common-mode feed
-* The if coils return to ifc, a quarter volt below vcc, so that the conducting switch
-* saturates and clips the if swing before the switch that is off sees 1.6 V.
-xrifc vcc ifc gnd rppd w=4e-6 l=2.2e-6 $ 150 ohm, 0.27 V at 1.8 mA
+* The if coils return to ifc, about 0.27 V below vcc in both ranges, so that the conducting
+* switch saturates and clips the if swing before the switch that is off sees 1.6 V. The hl
+* branch halves the feed resistance for the doubled hl current.
+xrifc vcc ifc gnd rppd w=4e-6 l=2.2e-6 $ 150 ohm, 0.26 V at 1.7 mA
+xrifch ifch ifc gnd rppd w=4e-6 l=1.9e-6 $ 135 ohm, with the pmos 150 ohm in hl
+xmifch ifch rangeb vcc vcc sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=7.48p ps=34.72u pd=36.74u
 xcifc ifc gnd cap_cmim w=40e-6 l=40e-6 $ 2.4 pF, common-mode return
 
 * if tank capacitors

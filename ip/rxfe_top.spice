@@ -5,7 +5,7 @@ xmixer vcc gnd lna_out lop lon ifp ifn ifc vb range rxfe_mixer
 xlobuf vcc gnd loin lop lon vblo rxfe_lobuf
 
 * coils
-xlg lgin base rxfe_coil l=1.83n f0=5.8g
+xlg lgin base rxfe_coil l=1.35n f0=5.8g
 xls emit gnd rxfe_coil l=0.22n f0=5.8g
 xlload vcclna lna_out rxfe_coil l=0.7n f0=5.8g
 xlifp ifp ifc rxfe_coil l=15n f0=644meg

@@ -61,8 +61,15 @@ def test_missing_node_prints_no_figure(tmp_path):
 
 @pytest.mark.parametrize("edits", [
     [("*sin(2*pi*freq*time+phase)\nbifn", "*sin(2*pi*freq*time+phase\nbifn")],
-    [(".tran 2p 28n 0 2p\n", "")],
+    [(".tran 2p 37.5n 0 2p\n", "")],
     [(".include ", ".include missing/")],
 ], ids=["expression", "analysis", "include"])
 def test_garbled_deck_prints_no_figure(tmp_path, edits):
     assert_no_figures(run_case(tmp_path, CASE, edits), FIGURES)
+
+
+# the band edge moves the lo to 5200 MHz, eight times the 650 MHz if
+def test_band_edge_if_reads_its_own_bin(tmp_path):
+    figures = measure(tmp_path, [("freq=644meg", "freq=650meg"), ("fif=644meg", "fif=650meg"), ("5152meg", "5200meg")])
+
+    assert figures["if_amp_mv"] == pytest.approx(100.0, rel=1e-3)

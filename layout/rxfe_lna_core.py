@@ -1,0 +1,646 @@
+#!/usr/bin/env python3
+import argparse
+import fnmatch
+import math
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+sys.path[:0] = [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+import pya  # noqa: E402,F401  the kit's PCell library loads through pya
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+TOP = "rxfe_lna_core"
+NETLISTS = [ROOT / "ip" / "rxfe_lna_core.spice", ROOT / "ip" / "rxfe_lna.spice", ROOT / "ip" / "rxfe_bias.spice"]
+GDS = ROOT / "build" / "gds" / "rxfe_lna_core.gds"
+PNG = ROOT / "doc" / "layout.png"
+KIT_MODELS = {"npn13g2", "rppd", "rsil", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos"}
+
+# placement, bottom row first; a row lists instance names or patterns, and every device that no row names goes to the last
+ROWS = [
+    {"name": "input", "items": ["xlna.xcex", "xlna.xrf"], "cap_height": 7.0,
+     "interleave": ["xlna.xq1*", "xbias.xqp*"], "dummy": {"Nx": 4}},
+    {"name": "cascode", "items": ["xlna.xq2*", "xlna.xrb2", "xlna.xrdq", "xlna.xrdqh", "xlna.xmdqh", "xlna.xminv*"]},
+    {"name": "rf caps", "items": ["xlna.xcb", "xlna.xct", "xlna.xcb2", "xlna.xc*"]},
+    {"name": "replica string", "items": ["xbias.xrp1", "xbias.xrp2", "xbias.xrref", "xbias.xrne", "xbias.xrnf"]},
+    {"name": "amplifier", "items": ["xbias.xqal1", "xbias.xqbl1", "xbias.xqbl2", "xbias.xqal2",
+                                    "xbias.xqah1", "xbias.xqbh1", "xbias.xqbh2", "xbias.xqah2", "xbias.xq[ab]*",
+                                    "xbias.xqc*", "xbias.xrz", "xbias.xrt*", "xbias.xmt[lh]"]},
+    {"name": "trim", "units": [("xbias.xqf*", "xbias.xrf*"), ("xbias.xqt*", "xbias.xru*", "xbias.xmt[0-9]*")]},
+    {"name": "reference", "items": ["xbias.xqr*", "xbias.xrr*", "xbias.xqlo", "xbias.xrelo", "xbias.xrblo",
+                                    "xbias.xrl*", "xbias.xmi*"]},
+    {"name": "bias caps", "items": ["xbias.xco1b", "xbias.xcm", "xbias.xcvb", "xbias.xcblo", "xbias.xc*"]},
+    {"name": "other", "items": ["*"]},
+]
+
+# nets that carry the lna current; a collector fed from one of them joins it
+HEAVY = {"vcclna", "lna_out", "emit"}
+SUPPLY = {"gnd", "vcc"}
+RF = {"rfin", "lgin", "base", "emit", "lna_out"}
+# widths from the 2 mA/um of Metal2 to Metal5 and the 0.4 mA of a via in the kit's technology LEF
+HEAVY_WIDTH = 5.0  # 10 mA
+SUPPLY_WIDTH = 2.0
+HEAVY_TAP = 2.0  # 16 vias for the 1.6 mA of a cascode device
+TAP = 0.4
+SPACE = 0.6  # every wide-line space on Metal2 to Metal5
+RF_SPACE = 2.0
+GAP = 1.2
+# LU.b: ties at most 28 um apart, and at both ends of every run of n+ parts at most 10 um tall, leave every
+# point of n+ within 18 um of one
+TIE_SPAN = 28.0
+N_PLUS_HEIGHT = 10.0
+WELL_GAP = 3.0
+MIM_AREA = 5000.0  # um2 per plate, under the kit's 5625
+
+GRID = 0.005
+LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0),
+          "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal3.text": (30, 25)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+VIA_RULES = {"Via1": (0.19, 0.29, 0.05), "Via2": (0.19, 0.29, 0.05), "Via3": (0.19, 0.29, 0.05),
+             "Via4": (0.19, 0.29, 0.05), "TopVia1": (0.42, 0.42, 0.1)}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def microns(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[munpf])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"cannot read the size {text}")
+    scale = {"meg": 1e12, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9, None: 1e6}[match[2]]
+    return float(match[1]) * scale
+
+
+# netlists
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: list
+    params: dict
+
+
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        lines = []
+        for raw in path.read_text().splitlines():
+            line = raw.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+"):
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                current = subcircuits[words[1]] = {"ports": [w for w in words[2:] if "=" not in w], "elements": []}
+            elif words[0] == ".ends":
+                current = None
+            elif words[0].startswith("."):
+                continue
+            elif current is None:
+                raise ValueError(f"{path.name}: {words[0]} lies outside a subcircuit")
+            elif words[0].startswith("x"):
+                nodes = [w for w in words[1:] if "=" not in w]
+                params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                current["elements"].append((words[0], nodes[:-1], nodes[-1], params))
+            else:
+                raise ValueError(f"{path.name}: {words[0]} is no kit device, and the layout draws kit devices only")
+    return subcircuits
+
+
+def flatten(subcircuits, top):
+    ports, devices = subcircuits[top]["ports"], []
+
+    def walk(name, prefix, nets):
+        for instance, nodes, model, params in subcircuits[name]["elements"]:
+            joined = [nets.get(node, prefix + node) for node in nodes]
+            if model in KIT_MODELS:
+                copies = round(float(params.pop("m", "1")))
+                devices.extend(Device(prefix + instance + (f"#m{n}" if n else ""), model, joined, params) for n in range(copies))
+            elif model in subcircuits:
+                walk(model, prefix + instance + ".", dict(zip(subcircuits[model]["ports"], joined)))
+            else:
+                raise ValueError(f"{prefix}{instance}: {model} is not defined")
+
+    walk(top, "", {port: port for port in ports})
+    return ports, devices
+
+
+# geometry
+
+@dataclass
+class Tap:
+    net: str
+    x: float
+    y: float
+    width: float
+    side: int = 1  # 1 to the channel above the row, -1 to the one below
+
+
+@dataclass
+class Part:
+    name: str
+    kind: str
+    instances: list = field(default_factory=list)  # (cell index, db.Trans)
+    shapes: list = field(default_factory=list)  # (layer name, (x1, y1, x2, y2))
+    taps: list = field(default_factory=list)
+    left: float = 0.0
+    bottom: float = 0.0
+    right: float = 0.0
+    top: float = 0.0
+    n_plus: bool = False
+    well: bool = False
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.shapes.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+
+    def stack(self, bottom_layer, x, y, width, height=None):
+        """a via stack from bottom_layer to Metal3 centred on (x, y)"""
+        height = height or width
+        for metal in METALS[METALS.index(bottom_layer):METALS.index("Metal3") + 1]:
+            self.add(metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        for metal in METALS[METALS.index(bottom_layer):METALS.index("Metal3")]:
+            for rect in via_array(VIAS[metal], (x - width / 2, y - height / 2, x + width / 2, y + height / 2)):
+                self.add(VIAS[metal], *rect)
+
+    def frame(self, layout):
+        boxes = [layout.cell(index).bbox().transformed(trans).to_dtype(layout.dbu) for index, trans in self.instances]
+        boxes += [db.DBox(*rect) for _, rect in self.shapes]
+        self.left = min(b.left for b in boxes)
+        self.bottom = min(b.bottom for b in boxes)
+        self.right = max(b.right for b in boxes)
+        self.top = max(b.top for b in boxes)
+
+    def move(self, dx, dy):
+        shift = db.Trans(db.Vector(round(dx / GRID) * 5, round(dy / GRID) * 5))
+        self.instances = [(index, shift * trans) for index, trans in self.instances]
+        self.shapes = [(layer, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)) for layer, (x1, y1, x2, y2) in self.shapes]
+        for tap in self.taps:
+            tap.x, tap.y = tap.x + dx, tap.y + dy
+        self.left, self.right, self.bottom, self.top = self.left + dx, self.right + dx, self.bottom + dy, self.top + dy
+
+
+def via_array(via, rect, limit=10):
+    size, space, enclosure = VIA_RULES[via]
+    x1, y1, x2, y2 = rect
+    counts = [max(0, min(limit, math.floor((length - 2 * enclosure + space) / (size + space) + 1e-6)))
+              for length in (x2 - x1, y2 - y1)]
+    if not all(counts):
+        raise ValueError(f"no {via} fits in {rect}")
+    pitch = size + space
+    start = [(a + b) / 2 - (count * pitch - space) / 2 for a, b, count in ((x1, x2, counts[0]), (y1, y2, counts[1]))]
+    return [(start[0] + i * pitch, start[1] + j * pitch, start[0] + i * pitch + size, start[1] + j * pitch + size)
+            for i in range(counts[0]) for j in range(counts[1])]
+
+
+def pin_boxes(layout, index, layer):
+    found, shapes = [], layout.cell(index).begin_shapes_rec(layout.layer(*layer))
+    while not shapes.at_end():
+        if not shapes.shape().is_text():
+            found.append(shapes.shape().bbox().transformed(shapes.trans()).to_dtype(layout.dbu))
+        shapes.next()
+    return found
+
+
+class Drawer:
+    def __init__(self, layout, heavy):
+        self.layout, self.heavy = layout, heavy
+
+    def tap_width(self, net):
+        return HEAVY_TAP if net in self.heavy else TAP
+
+    def pcell(self, name, params):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise ValueError(f"the kit has no PCell {name}")
+        return cell.cell_index()
+
+    def npn(self, name, nets, nx, dummy=False):
+        part = Part(name, "npn", n_plus=True)
+        index = self.pcell("npn13G2", {"Nx": nx})
+        part.instances.append((index, db.Trans()))
+        strips = sorted(pin_boxes(self.layout, index, (8, 2)), key=lambda b: b.center().y)
+        base, collector = strips[0], strips[-1]
+        emitter = pin_boxes(self.layout, index, (10, 2))[0]
+        drawn = pin_boxes(self.layout, index, (10, 0))
+        left = min(b.left for b in drawn + [collector, base])
+        right = max(b.right for b in drawn + [collector, base])
+
+        width = self.tap_width(nets[0])
+        x = left - SPACE - width / 2
+        part.add("Metal1", x - width / 2, collector.bottom, collector.left + 0.3, collector.bottom + max(width, collector.height()))
+        part.stack("Metal1", x, collector.bottom + width / 2, width)
+        part.taps.append(Tap(nets[0], x, collector.bottom + width / 2, width))
+
+        width = self.tap_width(nets[1])
+        x = right + SPACE + width / 2
+        part.add("Metal1", base.right - 0.3, base.top - max(width, base.height()), x + width / 2, base.top)
+        part.stack("Metal1", x, base.top - width / 2, width)
+        part.taps.append(Tap(nets[1], x, base.top - width / 2, width, 1 if dummy else -1))
+
+        width = self.tap_width(nets[2])
+        x = emitter.center().x
+        part.add("Metal3", x - width / 2, emitter.bottom, x + width / 2, emitter.top)
+        for rect in via_array("Via2", (x - width / 2, emitter.bottom, x + width / 2, emitter.top)):
+            part.add("Via2", *rect)
+        part.taps.append(Tap(nets[2], x, emitter.center().y, width))
+        return part
+
+    def resistor(self, name, model, nets, w, l):
+        part = Part(name, "resistor")
+        index = self.pcell(model, {"w": f"{w}u", "l": f"{l}u"})
+        body = db.Region(self.layout.cell(index).begin_shapes_rec(self.layout.layer(128, 0))).bbox().to_dtype(self.layout.dbu)
+        if abs(body.width() - w) > 1e-3 or abs(body.height() - l) > 1e-3:
+            # the PCell clamps sizes under the kit's minimum and says little, so the mismatch is reported here and lvs fails
+            print(f"warning: {name}: {model} w={w} l={l} um is drawn {body.width():g} x {body.height():g} um, "
+                  "the kit's smallest", file=sys.stderr)
+        trans = db.Trans(db.Trans.R90, db.Vector(0, 0))
+        part.instances.append((index, trans))
+        ends = sorted((b.transformed(db.DCplxTrans(1, 90, False, 0, 0)) for b in pin_boxes(self.layout, index, (8, 2))),
+                      key=lambda b: b.center().x)
+        for end, net, side in zip(ends, nets, (-1, 1)):
+            width = self.tap_width(net)
+            edge = end.left if side < 0 else end.right
+            x = edge + side * (0.1 + width / 2)
+            y = end.center().y
+            part.add("Metal1", edge - side * 0.1, y - width / 2, x + side * width / 2, y + width / 2)
+            part.stack("Metal1", x, y, width)
+            part.taps.append(Tap(net, x, y, width))
+        return part
+
+    def capacitor(self, name, nets, w, l):
+        part = Part(name, "capacitor")
+        index = self.pcell("cmim", {"w": f"{w}u", "l": f"{l}u"})
+        part.instances.append((index, db.Trans()))
+        if w < 8:
+            raise ValueError(f"{name}: a plate {w} um wide leaves no room for both taps")
+        top_plate, bottom_plate = nets
+        plate_top = l + 0.6
+
+        # bottom plate on Metal5, tapped at the top left
+        width = max(self.tap_width(bottom_plate), 1.0)
+        x = 0.6 + width / 2
+        y = plate_top + 0.4 + width / 2
+        part.add("Metal5", x - width / 2, plate_top - 0.6, x + width / 2, y + width / 2)
+        self.down_to_metal3(part, "Metal5", x, y, width)
+        part.taps.append(Tap(bottom_plate, x, y, width))
+
+        # top plate out on TopMetal1, down through a Metal5 island clear of the bottom plate
+        width = max(self.tap_width(top_plate), 1.4)
+        x = w - 0.2 - 1.0
+        y = plate_top + SPACE + width / 2
+        part.add("TopMetal1", x - 1.0, l - 0.2 - 1.0, x + 1.0, y + 1.0)
+        part.add("Metal5", x - width / 2, y - width / 2, x + width / 2, y + width / 2)
+        part.add("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.down_to_metal3(part, "Metal5", x, y, width)
+        part.taps.append(Tap(top_plate, x, y, width))
+        return part
+
+    def down_to_metal3(self, part, metal, x, y, width):
+        rect = (x - width / 2, y - width / 2, x + width / 2, y + width / 2)
+        for upper in reversed(METALS[METALS.index("Metal3"):METALS.index(metal)]):
+            part.add(upper, *rect)
+            for via in via_array(VIAS[upper], rect):
+                part.add(VIAS[upper], *via)
+        part.add("Metal3", *rect)
+
+    def mos(self, name, model, nets, w, l, ng):
+        pmos = model.endswith("pmos")
+        part = Part(name, "pmos" if pmos else "nmos", n_plus=not pmos, well=pmos)
+        index = self.pcell("pmos" if pmos else "nmos", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+        part.instances.append((index, db.Trans()))
+        strips = sorted({(round(b.left, 3), round(b.right, 3)) for b in pin_boxes(self.layout, index, (8, 0))})
+        gates = sorted({(round(b.left, 3), round(b.right, 3)) for b in pin_boxes(self.layout, index, (5, 0))})
+        finger = w / ng
+        if len(strips) != ng + 1 or len(gates) != ng:
+            raise ValueError(f"{name}: the {model} PCell drew {len(strips)} strips and {len(gates)} gates for ng={ng}")
+        drain, gate, source, bulk = nets
+
+        # gates joined by a poly bar above the channel, contacted at the left
+        part.add("GatPoly", -0.62, finger + 0.10, gates[-1][1], finger + 0.40)
+        part.add("Cont", -0.55, finger + 0.17, -0.39, finger + 0.33)
+        width_g = self.tap_width(gate)
+        x_gate = -0.34 - width_g / 2
+        part.add("Metal1", -0.60, finger + 0.10, -0.34, finger + 0.40)
+        part.stack("Metal1", x_gate, finger + 0.25, width_g)
+        part.taps.append(Tap(gate, x_gate, finger + 0.25, width_g))
+
+        # sources below, tapped left of the gate
+        width_s = self.tap_width(source)
+        height = max(width_s, 0.4)
+        x_source = x_gate - width_g / 2 - SPACE - width_s / 2
+        sources, drains = strips[0::2], strips[1::2]
+        for x1, x2 in sources:
+            part.add("Metal1", x1, -0.3, x2, 0.2)
+        part.add("Metal1", x_source - width_s / 2, -0.3 - height, sources[-1][1], -0.3)
+        part.stack("Metal1", x_source, -0.3 - height / 2, width_s)
+        part.taps.append(Tap(source, x_source, -0.3 - height / 2, width_s, -1))
+
+        # drains above the gate bar, tapped at the right
+        width_d = self.tap_width(drain)
+        height = max(width_d, 0.4)
+        x_drain = strips[-1][1] + 0.35 + width_d / 2
+        for x1, x2 in drains:
+            part.add("Metal1", x1, finger - 0.2, x2, finger + 0.6)
+        part.add("Metal1", drains[0][0], finger + 0.6, x_drain + width_d / 2, finger + 0.6 + height)
+        part.stack("Metal1", x_drain, finger + 0.6 + height / 2, width_d)
+        part.taps.append(Tap(drain, x_drain, finger + 0.6 + height / 2, width_d))
+
+        if pmos:
+            tie = self.pcell("ntap1", {"w": "1u", "l": "1u"})
+            x_tie = x_drain + width_d / 2 + 1.2
+            part.instances.append((tie, db.Trans(db.Vector(round(x_tie / GRID) * 5, 0))))
+            part.stack("Metal1", x_tie + 0.5, 0.5, TAP)
+            part.taps.append(Tap(bulk, x_tie + 0.5, 0.5, TAP))
+            # the deck grows nBuLay 1 um inside a wide well, so the well clears the tie's own nBuLay by more than that
+            part.add("NWell", -0.31, -1.6, x_tie + 2.6, max(finger + 0.31, 2.6))
+        elif bulk != "gnd":
+            raise ValueError(f"{name}: an nmos body on {bulk} needs its own well, which this layout does not draw")
+        return part
+
+    def ptap(self, name):
+        part = Part(name, "ptap")
+        part.instances.append((self.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}), db.Trans()))
+        part.stack("Metal1", 0.39, 0.39, TAP)
+        part.taps.append(Tap("gnd", 0.39, 0.39, TAP))
+        return part
+
+
+def build_part(drawer, device, cap_height=None):
+    p, name, nets = device.params, device.name, device.nets
+    if device.model == "npn13g2":
+        return [drawer.npn(name, nets, int(float(p.get("nx", "1"))), name.startswith("dummy"))]
+    if device.model in ("rppd", "rsil"):
+        return [drawer.resistor(name, device.model, nets[:2], microns(p["w"]), microns(p["l"]))]
+    if device.model == "cap_cmim":
+        w, l = microns(p["w"]), microns(p["l"])
+        pieces = max(math.ceil(w * l / MIM_AREA), math.ceil(l / cap_height) if cap_height else 1)
+        # plates over the kit's area limit, or taller than their row, are split into equal ones in parallel, which lvs
+        # merges; a row with no height limit gets narrow ones, which keep it short
+        w, l = (w, snap(l / pieces)) if cap_height else (snap(w / pieces), l)
+        return [drawer.capacitor(f"{name}#{n}" if pieces > 1 else name, nets, w, l) for n in range(pieces)]
+    if device.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        return [drawer.mos(name, device.model, nets, microns(p["w"]), microns(p["l"]), int(p.get("ng", "1")))]
+    raise ValueError(f"{name}: no drawing for {device.model}")
+
+
+# placement
+
+def assign_rows(devices):
+    rows, left = [[] for _ in ROWS], {d.name: d for d in devices}
+
+    def take(pattern):
+        return [left.pop(name) for name in sorted(left) if fnmatch.fnmatchcase(name, pattern)]
+
+    for row, spec in zip(rows, ROWS):
+        if "interleave" in spec:
+            many, few = (take(pattern) for pattern in spec["interleave"])
+            order = list(many)
+            total = len(many) + len(few)
+            for j, device in enumerate(few):
+                order.insert(math.floor((j + 0.5) * total / len(few)), device)
+            dummy = Device("dummy", "npn13g2", ["gnd"] * 4, {"nx": str(spec["dummy"]["Nx"])})
+            row.extend([dummy, *order, dummy] if order else [])
+        for units in spec.get("units", []):
+            groups = [take(pattern) for pattern in units]
+            for n in range(max(map(len, groups), default=0)):
+                row.extend(group[n] for group in groups if n < len(group))
+        for pattern in spec.get("items", []):
+            row.extend(take(pattern))
+    return [(spec, row) for spec, row in zip(ROWS, rows) if row]
+
+
+def place(drawer, rows):
+    """each row's parts side by side, tops aligned at y = 0"""
+    placed, dummies, ties = [], 0, 0
+    for spec, row in rows:
+        parts = []
+        for device in row:
+            if device.name == "dummy":
+                dummies += 1
+                device = Device(f"dummy{dummies}", device.model, device.nets, device.params)
+            parts.extend(build_part(drawer, device, spec.get("cap_height")))
+
+        # ties close every run of n+ parts at both ends and stand at most TIE_SPAN apart inside it
+        sequence, x, previous, tie, open_run = [], 0.0, None, None, False
+
+        def put(part):
+            nonlocal x, previous
+            part.frame(drawer.layout)
+            if previous:
+                x += WELL_GAP if part.well or previous.well else GAP
+            part.move(x - part.left, (-1.0 if part.kind == "ptap" else 0.0) - part.top)
+            sequence.append(part)
+            x, previous = part.right, part
+
+        def put_tie():
+            nonlocal ties, tie, open_run
+            ties += 1
+            put(drawer.ptap(f"tie{ties}"))
+            tie, open_run = (previous.left + previous.right) / 2, False
+
+        for part in parts:
+            part.frame(drawer.layout)
+            height = part.top - part.bottom
+            if part.n_plus and height > N_PLUS_HEIGHT:
+                raise ValueError(f"{part.name} is {height:.1f} um tall, over the {N_PLUS_HEIGHT} um that the ties allow")
+            if part.n_plus and (not open_run or x + GAP + part.right - part.left - tie > TIE_SPAN):
+                put_tie()
+            elif open_run and not part.n_plus:
+                put_tie()
+            put(part)
+            open_run = open_run or part.n_plus
+        if open_run:
+            put_tie()
+        placed.append(sequence)
+    return placed
+
+
+def route(cell, layout, placed, ports, heavy):
+    shapes = []  # (layer, rect, net or None)
+
+    def width_of(net, trunk=False):
+        return HEAVY_WIDTH if net in heavy or (trunk and net == "gnd") else SUPPLY_WIDTH if net in SUPPLY else TAP
+
+    def stack_tracks(nets, start, side):
+        """tracks away from the row, the rf nets nearest it, then the wide ones"""
+        order = sorted(nets, key=lambda net: (net not in RF, net not in heavy, min(t.x for t in nets[net])))
+        tracks, edge, previous = {}, start, None
+        for net in order:
+            if previous:
+                edge += side * (RF_SPACE if net in RF or previous in RF else SPACE)
+            far = edge + side * width_of(net)
+            tracks[net] = (min(edge, far), max(edge, far))
+            edge, previous = far, net
+        return tracks, edge
+
+    # rows from the bottom up, each between a channel below and one above, with one track per net
+    rows, channels, y, previous = [], [], 0.0, {}
+    for sequence in placed:
+        choose_sides(sequence, previous)
+        below, above = {}, {}
+        for part in sequence:
+            for tap in part.taps:
+                (above if tap.side > 0 else below).setdefault(tap.net, []).append(tap)
+        lower, edge = stack_tracks(below, 0.0, -1)
+        bottom = y - edge + 1.0 if below else y
+        height = max(part.top - part.bottom for part in sequence)
+        for part in sequence:
+            part.move(0, bottom + height)
+        upper, edge = stack_tracks(above, bottom + height + 1.0, 1)
+        lower = {net: (a + bottom - 1.0, b + bottom - 1.0) for net, (a, b) in lower.items()}
+        channels += [(below, lower), (above, upper)]
+        previous = above
+        rows.append(sequence)
+        y = edge + 1.0
+
+    # trunks on the left, the heavy and port nets nearest the devices
+    where = {}
+    for k, (_, tracks) in enumerate(channels):
+        for net in tracks:
+            where.setdefault(net, []).append(k)
+    left = min(part.left for sequence in placed for part in sequence)
+    need = [net for net, found in where.items() if len(found) > 1 or net in ports]
+    need.sort(key=lambda net: (net not in RF, net not in heavy, net not in ports, net))
+    trunks, x = {}, left - 2.0
+    for net in need:
+        trunks[net] = (x - width_of(net, True), x)
+        x -= width_of(net, True) + SPACE
+
+    for sequence in rows:
+        for part in sequence:
+            for index, trans in part.instances:
+                cell.insert(db.CellInstArray(index, trans))
+            shapes.extend((layer, rect, None) for layer, rect in part.shapes)
+    for taps, tracks in channels:
+        for net, (y1, y2) in tracks.items():
+            for tap in taps[net]:
+                x1, x2 = tap.x - tap.width / 2, tap.x + tap.width / 2
+                drop = (x1, tap.y - tap.width / 2, x2, y2) if tap.side > 0 else (x1, y1, x2, tap.y + tap.width / 2)
+                shapes.append(("Metal3", drop, net))
+                shapes.extend(("Via3", via, None) for via in via_array("Via3", (x1, y1, x2, y2)))
+            xs = [t.x - t.width / 2 for t in taps[net]] + [t.x + t.width / 2 for t in taps[net]]
+            if net in trunks:
+                xs += list(trunks[net])
+                shapes.extend(("Via3", via, None) for via in via_array("Via3", (trunks[net][0], y1, trunks[net][1], y2)))
+            shapes.append(("Metal4", (min(xs), y1, max(xs), y2), net))
+
+    for net, (x1, x2) in trunks.items():
+        levels = [channels[k][1][net] for k in where[net]]
+        shapes.append(("Metal3", (x1, min(a for a, _ in levels), x2, max(b for _, b in levels)), net))
+
+    # port labels on their trunks
+    for port in ports:
+        if port not in trunks:
+            raise ValueError(f"port {port} connects to no device")
+        x1, x2 = trunks[port]
+        a, b = channels[where[port][0]][1][port]
+        text = db.DText(port, db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((a + b) / 2))))
+        cell.shapes(layout.layer(*LAYERS["Metal3.text"])).insert(text)
+
+    check_routing(shapes)
+    for layer, rect, _ in shapes:
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*map(snap, rect)))
+    return rows, trunks
+
+
+def choose_sides(sequence, previous):
+    """one channel for each net of a row: the side that holds most of its taps, or below where the row under it has
+    the net above; every tap drops clear of the others of its part, so either side is free"""
+    taps = {}
+    for part in sequence:
+        for tap in part.taps:
+            taps.setdefault(tap.net, []).append(tap)
+    for net, found in taps.items():
+        down = sum(tap.side < 0 for tap in found) + (len(found) if net in previous else 0)
+        side = -1 if down > len(found) - down or (net in previous and down == len(found) - down) else 1
+        for tap in found:
+            tap.side = side
+
+
+def check_routing(shapes):
+    """spaces between the drops, tracks and trunks of different nets, before anything is written"""
+    for layer in ("Metal3", "Metal4"):
+        by_net = {}
+        for name, rect, net in shapes:
+            if name == layer and net is not None:
+                by_net.setdefault(net, db.Region()).insert(db.DBox(*rect).to_itype(0.001))
+        grown = {net: region.sized(round(SPACE / 2 / 0.001) - 1) for net, region in by_net.items()}
+        nets = sorted(grown)
+        for i, net in enumerate(nets):
+            for other in nets[i + 1:]:
+                clash = grown[net] & grown[other]
+                if not clash.is_empty():
+                    box = clash.bbox().to_dtype(0.001)
+                    raise ValueError(f"{layer}: {net} and {other} come closer than {SPACE} um near {box}")
+
+
+def heavy_nets(devices):
+    heavy = set(HEAVY)
+    for _ in range(len(devices)):
+        more = {d.nets[0] for d in devices if d.model == "npn13g2" and d.nets[2] in heavy - {"gnd"}}
+        if more <= heavy:
+            break
+        heavy |= more
+    return heavy
+
+
+def write_png(gds, path, box):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(KLAYOUT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), 900, max(200, round(900 * box.height() / box.width())))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draws rxfe_lna_core from its netlists")
+    parser.add_argument("--ip", type=Path, default=ROOT / "ip", help="folder of the three netlists")
+    parser.add_argument("--gds", type=Path, default=GDS)
+    parser.add_argument("--png", type=Path, default=PNG, help="picture of the layout, or none")
+    args = parser.parse_args()
+    start = time.time()
+    subcircuits = read_subcircuits([args.ip / path.name for path in NETLISTS])
+    ports, devices = flatten(subcircuits, TOP)
+    heavy = heavy_nets(devices)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(TOP)
+    drawer = Drawer(layout, heavy)
+    placed = place(drawer, assign_rows(devices))
+    rows, trunks = route(cell, layout, placed, ports, heavy)
+
+    args.gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.gds))
+    if str(args.png) != "none":
+        args.png.parent.mkdir(parents=True, exist_ok=True)
+        write_png(args.gds, args.png, cell.dbbox())
+    box = cell.dbbox()
+    print(f"{TOP}: {len(devices)} devices in {len(rows)} rows, {len(trunks)} trunks, "
+          f"{box.width():.1f} x {box.height():.1f} um, {time.time() - start:.1f} s")
+    print(f"wrote {args.gds}" + ("" if str(args.png) == "none" else f" and {args.png}"))
+
+
+if __name__ == "__main__":
+    main()
