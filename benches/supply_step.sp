@@ -25,6 +25,8 @@ rlo loin 0 50
 rload ifp ifn 1k
 cload ifp ifn 0.3p
 
+* gear with a tighter reltol carries the hbt self-heating through the edge at ff and 85 C
+.option method=gear reltol=1e-4
 .save i(vlna)
 .control
 set wr_singlescale

@@ -71,14 +71,15 @@ xqbh1 o1b aref eh gnd npn13G2 Nx=1
 xqbh2 o1b aref eh gnd npn13G2 Nx=1
 xrth eh th gnd rppd w=0.5u l=110u
 xmth th range gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The loads are twice the tail resistor. The tail current then follows vcc less the
-* reference drop and one vbe, so o1a and o1b sit near vbe plus the reference drop at
-* any supply, and the second stage keeps its collector-emitter voltage.
-xrl1a vcc o1a gnd rppd w=0.5u l=230.8u $ 120 kohm
+* The tail current follows vcc less the reference drop and one vbe, and the loads are 1.6 times
+* the tail resistor, so o1a and o1b move only a fifth of a supply step. The second stage keeps
+* its collector-emitter voltage, and its tail current rises with vcc by about what the vb load
+* draws more.
+xrl1a vcc o1a gnd rppd w=0.5u l=184.6u $ 96 kohm
 * The unused output o1b still drives vb through qc2 and qc1 as a common-base path that
 * bypasses the miller capacitor. It is held at ac ground to keep that path out of the loop.
 xco1b o1b gnd cap_cmim w=110u l=110u $ 18 pF
-xrl1b vcc o1b gnd rppd w=0.5u l=230.8u
+xrl1b vcc o1b gnd rppd w=0.5u l=184.6u
 
 * second stage drives the common base node
 xqc1 vb o1a e2 gnd npn13G2 Nx=2
