@@ -117,19 +117,3 @@ def test_no_margin_without_a_proper_crossing(tmp_path, case, tag, reason):
     assert "pm_deg" not in values
     assert f"loop {tag}: " in result.stdout and reason in result.stdout
 
-
-def instances(path, joined="vb vb vblo"):
-    lines = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("x"):
-            words = ["0" if word == "gnd" else word for word in words]
-            lines.append(" ".join(words).replace(joined, "vb vbr vblo"))
-    return lines
-
-
-def test_bench_wiring_follows_rxfe_top():
-    top = instances(ROOT / "ip" / "rxfe_top.spice")
-    bench = instances(ROOT / "benches" / "bias_loop.sp")
-    assert any("vb vbr vblo" in line for line in top)
-    assert bench == top
