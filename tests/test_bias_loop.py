@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from spice_case import ROOT, figures, run_case
+from spice_case import figures, run_case
 
 
 def margins(transfer, low=1.0, high=1e10):
