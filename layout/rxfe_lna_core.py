@@ -24,11 +24,9 @@ PNG = ROOT / "doc" / "layout.png"
 KIT_MODELS = {"npn13g2", "rppd", "rsil", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos"}
 
 # placement, bottom row first; a row lists instance names or patterns, and every device that no row names goes to the last
+# the row marked block is drawn by rf_block with straps of its own
 ROWS = [
-    {"name": "input", "items": ["xlna.xcex", "xlna.xrf"], "cap_height": 7.0,
-     "interleave": ["xlna.xq1*", "xbias.xqp*"], "dummy": {"Nx": 4}},
-    {"name": "cascode", "items": ["xlna.xq2*", "xlna.xrb2", "xlna.xrdq", "xlna.xrdqh", "xlna.xmdqh", "xlna.xminv*"]},
-    {"name": "rf caps", "items": ["xlna.xcb", "xlna.xct", "xlna.xcb2", "xlna.xc*"]},
+    {"name": "rf", "block": True, "interleave": ["xlna.xq1*", "xbias.xqp*"], "dummy": {"Nx": 4}, "items": ["xlna.*"]},
     {"name": "replica string", "items": ["xbias.xrp1", "xbias.xrp2", "xbias.xrref", "xbias.xrne", "xbias.xrnf"]},
     {"name": "amplifier", "items": ["xbias.xqal1", "xbias.xqbl1", "xbias.xqbl2", "xbias.xqal2",
                                     "xbias.xqah1", "xbias.xqbh1", "xbias.xqbh2", "xbias.xqah2", "xbias.xq[ab]*",
@@ -43,6 +41,7 @@ ROWS = [
 # nets that carry the lna current; a collector fed from one of them joins it
 HEAVY = {"vcclna", "lna_out", "emit"}
 SUPPLY = {"gnd", "vcc"}
+NAMED = ("xbias.",)  # inner nets that get a text label of their own
 RF = {"rfin", "lgin", "base", "emit", "lna_out"}
 # widths from the 2 mA/um of Metal2 to Metal5 and the 0.4 mA of a via in the kit's technology LEF
 HEAVY_WIDTH = 5.0  # 10 mA
@@ -62,7 +61,8 @@ MIM_AREA = 5000.0  # um2 per plate, under the kit's 5625
 GRID = 0.005
 LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0),
           "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal3.text": (30, 25)}
+          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal2.text": (10, 25),
+          "Metal3.text": (30, 25), "Metal4.text": (50, 25), "Metal5.text": (67, 25), "TopMetal1.text": (126, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 VIA_RULES = {"Via1": (0.19, 0.29, 0.05), "Via2": (0.19, 0.29, 0.05), "Via3": (0.19, 0.29, 0.05),
@@ -150,6 +150,7 @@ class Tap:
     y: float
     width: float
     side: int = 1  # 1 to the channel above the row, -1 to the one below
+    fixed: bool = False
 
 
 @dataclass
@@ -165,9 +166,33 @@ class Part:
     top: float = 0.0
     n_plus: bool = False
     well: bool = False
+    wires: list = field(default_factory=list)  # (layer, rect, net), checked for spacing with the routing
+    labels: list = field(default_factory=list)  # (layer, x, y, text)
 
     def add(self, layer, x1, y1, x2, y2):
         self.shapes.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+
+    def wire(self, layer, x1, y1, x2, y2, net):
+        self.add(layer, x1, y1, x2, y2)
+        self.wires.append(self.shapes[-1] + (net,))
+
+    def transform(self, rotation, mirror=False):
+        """turns the part about its origin, in quarter turns, after an optional mirror at the x axis"""
+        trans = db.DTrans(rotation, mirror, 0, 0)
+        self.instances = [(index, db.Trans(rotation, mirror, 0, 0) * t) for index, t in self.instances]
+
+        def turn(rect):
+            box = db.DBox(*rect).transformed(trans)
+            return (box.left, box.bottom, box.right, box.top)
+
+        self.shapes = [(layer, turn(rect)) for layer, rect in self.shapes]
+        self.wires = [(layer, turn(rect), net) for layer, rect, net in self.wires]
+        for tap in self.taps:
+            point = trans * db.DPoint(tap.x, tap.y)
+            tap.x, tap.y = point.x, point.y
+            tap.side = -tap.side if (trans * db.DVector(0, 1)).y < 0 else tap.side
+        points = [(layer, trans * db.DPoint(x, y), text) for layer, x, y, text in self.labels]
+        self.labels = [(layer, point.x, point.y, text) for layer, point, text in points]
 
     def stack(self, bottom_layer, x, y, width, height=None):
         """a via stack from bottom_layer to Metal3 centred on (x, y)"""
@@ -190,6 +215,8 @@ class Part:
         shift = db.Trans(db.Vector(round(dx / GRID) * 5, round(dy / GRID) * 5))
         self.instances = [(index, shift * trans) for index, trans in self.instances]
         self.shapes = [(layer, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)) for layer, (x1, y1, x2, y2) in self.shapes]
+        self.wires = [(layer, (x1 + dx, y1 + dy, x2 + dx, y2 + dy), net) for layer, (x1, y1, x2, y2), net in self.wires]
+        self.labels = [(layer, x + dx, y + dy, text) for layer, x, y, text in self.labels]
         for tap in self.taps:
             tap.x, tap.y = tap.x + dx, tap.y + dy
         self.left, self.right, self.bottom, self.top = self.left + dx, self.right + dx, self.bottom + dy, self.top + dy
@@ -427,48 +454,337 @@ def assign_rows(devices):
 
 def place(drawer, rows):
     """each row's parts side by side, tops aligned at y = 0"""
-    placed, dummies, ties = [], 0, 0
+    placed, count = [], {"dummy": 0, "tie": 0}
     for spec, row in rows:
-        parts = []
+        devices = []
         for device in row:
             if device.name == "dummy":
-                dummies += 1
-                device = Device(f"dummy{dummies}", device.model, device.nets, device.params)
-            parts.extend(build_part(drawer, device, spec.get("cap_height")))
-
-        # ties close every run of n+ parts at both ends and stand at most TIE_SPAN apart inside it
-        sequence, x, previous, tie, open_run = [], 0.0, None, None, False
-
-        def put(part):
-            nonlocal x, previous
-            part.frame(drawer.layout)
-            if previous:
-                x += WELL_GAP if part.well or previous.well else GAP
-            part.move(x - part.left, (-1.0 if part.kind == "ptap" else 0.0) - part.top)
-            sequence.append(part)
-            x, previous = part.right, part
-
-        def put_tie():
-            nonlocal ties, tie, open_run
-            ties += 1
-            put(drawer.ptap(f"tie{ties}"))
-            tie, open_run = (previous.left + previous.right) / 2, False
-
-        for part in parts:
-            part.frame(drawer.layout)
-            height = part.top - part.bottom
-            if part.n_plus and height > N_PLUS_HEIGHT:
-                raise ValueError(f"{part.name} is {height:.1f} um tall, over the {N_PLUS_HEIGHT} um that the ties allow")
-            if part.n_plus and (not open_run or x + GAP + part.right - part.left - tie > TIE_SPAN):
-                put_tie()
-            elif open_run and not part.n_plus:
-                put_tie()
-            put(part)
-            open_run = open_run or part.n_plus
-        if open_run:
-            put_tie()
-        placed.append(sequence)
+                count["dummy"] += 1
+                device = Device(f"dummy{count['dummy']}", device.model, device.nets, device.params)
+            devices.append(device)
+        if spec.get("block"):
+            block = rf_block(drawer, devices, count)
+            block.frame(drawer.layout)
+            block.move(snap(-block.left), snap(-block.top))
+            placed.append([block])
+            continue
+        parts = [part for device in devices for part in build_part(drawer, device, spec.get("cap_height"))]
+        placed.append(line_up(drawer, parts, count))
     return placed
+
+
+def line_up(drawer, parts, count, gap=GAP):
+    """parts side by side from x = 0, tops at y = 0, with substrate ties between them"""
+    sequence, x, previous, tie, open_run = [], 0.0, None, None, False
+
+    def put(part):
+        nonlocal x, previous
+        part.frame(drawer.layout)
+        if previous:
+            x += WELL_GAP if part.well or previous.well else gap
+        part.move(x - part.left, (-1.0 if part.kind == "ptap" else 0.0) - part.top)
+        sequence.append(part)
+        x, previous = part.right, part
+
+    def put_tie():
+        nonlocal tie, open_run
+        count["tie"] += 1
+        put(drawer.ptap(f"tie{count['tie']}"))
+        tie, open_run = (previous.left + previous.right) / 2, False
+
+    # ties close every run of n+ parts at both ends and stand at most TIE_SPAN apart inside it
+    for part in parts:
+        part.frame(drawer.layout)
+        height = part.top - part.bottom
+        if part.n_plus and height > N_PLUS_HEIGHT:
+            raise ValueError(f"{part.name} is {height:.1f} um tall, over the {N_PLUS_HEIGHT} um that the ties allow")
+        if part.n_plus and (not open_run or x + gap + part.right - part.left - tie > TIE_SPAN):
+            put_tie()
+        elif open_run and not part.n_plus:
+            put_tie()
+        put(part)
+        open_run = open_run or part.n_plus
+    if open_run:
+        put_tie()
+    return sequence
+
+
+# rf block: q1 and its replica units in one row, the cascode above, the input network to the west
+EMIT_STRAP = (-0.9, 2.9)  # Metal4 over the q1 emitters at the feed, narrowing with the current it carries
+EMIT_LEAST = 1.8
+BASE_STRAP = (-3.3, -2.9)  # Metal5, which has the least edge capacitance, below the q1 row
+SHIELD = (-8.6, -7.6)  # Metal4, ground between the base strap and the bias channel
+C1_STRAP = (3.6, 5.6)  # Metal4 between the q1 and q2 rows
+Q2_EMITTER = 10.5
+B2_STRAP = (7.7, 8.3)  # Metal2 below the q2 row, under the Metal4 ground of its ties
+GROUND_2 = (7.7, 8.3)
+OUT_STRAP = (15.0, 19.0)  # Metal4 above the q2 row
+LOADS_BOTTOM = 20.5
+PLATE_GAP = 4.0
+ROW_GAP = 0.4
+TIE_ROW = -5.5
+
+
+def rf_block(drawer, devices, count):
+    block, named, exits = Part("rf", "block"), {d.name: d for d in devices}, []
+
+    def via(bottom, top, x1, y1, x2, y2, net):
+        metals = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for metal in metals:
+            block.wire(metal, x1, y1, x2, y2, net)
+        for metal in metals[:-1]:
+            for rect in via_array(VIAS[metal], (x1, y1, x2, y2)):
+                block.add(VIAS[metal], *rect)
+
+    def absorb(part):
+        block.instances += part.instances
+        block.shapes += part.shapes
+        block.wires += part.wires
+        for tap in part.taps:
+            half = tap.width / 2
+            block.wires.append(("Metal3", (tap.x - half, tap.y - half, tap.x + half, tap.y + half), tap.net))
+
+    def leave(tap, side):
+        exits.append(Tap(tap.net, tap.x, tap.y, tap.width, side, True))
+
+    def taps_of(part):
+        return {tap.net: tap for tap in part.taps}
+
+    def single(name, rotation=0, mirror=False):
+        [part] = build_part(drawer, named.pop(name))
+        if rotation or mirror:
+            part.transform(rotation, mirror)
+        part.frame(drawer.layout)
+        return part
+
+    def tie_down(x, y):
+        """a substrate tie centred on (x, y), dropped to the ground shield"""
+        x = snap(x)
+        count["tie"] += 1
+        tie = drawer.ptap(f"tie{count['tie']}")
+        tie.frame(drawer.layout)
+        tie.move(x - 0.39, y - 0.39)
+        absorb(tie)
+        block.wire("Metal3", x - 0.2, SHIELD[0], x + 0.2, y + 0.2, "gnd")
+        via("Metal3", "Metal4", x - 0.2, SHIELD[0], x + 0.2, SHIELD[1], "gnd")
+        return tie
+
+    def island(x, y, net, down_to):
+        """top plate reached through TopVia1 on a Metal5 island, then down to another metal"""
+        block.add("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        via(down_to, "Metal5", x - 0.7, y - 0.7, x + 0.7, y + 0.7, net)
+
+    # q1 row, emitters at y = 0; every unit is mirrored so that the base strap ends at the outer bases, and the
+    # substrate ties stand below the row, which keeps the straps short
+    units = [part for d in devices if d.name.startswith(("dummy", "xlna.xq1", "xbias.xqp"))
+             for part in build_part(drawer, named.pop(d.name))]
+    for part in units:
+        part.transform(2, True)
+        part.n_plus = False
+    row = line_up(drawer, units, count, ROW_GAP)
+    q1 = [part for part in row if part.name.startswith("xlna.xq1")]
+    emitter_y = snap(taps_of(q1[0])["emit"].y)
+    for part in row:
+        part.move(0, -emitter_y)
+        absorb(part)
+    east, landings = row[-1].right, []
+    for part in row:
+        taps = taps_of(part)
+        if part.name.startswith("xbias.xqp"):
+            for tap in part.taps:
+                leave(tap, -1)
+            continue
+        tie_down((part.left + part.right) / 2, TIE_ROW)
+        if part.name.startswith("dummy"):
+            boxes = [(t.x - t.width / 2, t.y - t.width / 2, t.x + t.width / 2, t.y + t.width / 2) for t in part.taps]
+            x1, x2 = min(b[0] for b in boxes), max(b[2] for b in boxes)
+            block.wire("Metal3", x1, -1.42, x2, 1.42, "gnd")
+            x = (x1 + x2) / 2
+            block.wire("Metal3", x - 0.2, SHIELD[0], x + 0.2, -1.42, "gnd")
+            via("Metal3", "Metal4", x - 0.2, SHIELD[0], x + 0.2, SHIELD[1], "gnd")
+            exits.append(Tap("gnd", x, SHIELD[0] + 0.2, 0.4, -1, True))
+            continue
+        emitter, base, collector = taps["emit"], taps["base"], taps["xlna.c1"]
+        via("Metal3", "Metal4", emitter.x - 1.0, -0.77, emitter.x + 1.0, 0.77, "emit")
+        block.wire("Metal3", base.x - 0.2, BASE_STRAP[0], base.x + 0.2, base.y + 0.2, "base")
+        via("Metal3", "Metal5", base.x - 0.2, BASE_STRAP[0], base.x + 0.2, BASE_STRAP[1], "base")
+        block.wire("Metal3", collector.x - 0.5, collector.y - 1.0, collector.x + 0.5, C1_STRAP[1], "xlna.c1")
+        landings.append((collector.x - 0.5, collector.x + 0.5))
+
+    # cascode row, centred over q1
+    cascode = line_up(drawer, [single(name) for name in sorted(named) if name.startswith("xlna.xq2")], count)
+    q2 = [part for part in cascode if part.kind == "npn"]
+    shift = snap((q1[0].left + q1[-1].right) / 2 - (cascode[0].left + cascode[-1].right) / 2)
+    lift = snap(Q2_EMITTER - taps_of(q2[0])["xlna.c1"].y)
+    for part in cascode:
+        part.move(shift, lift)
+        absorb(part)
+    collectors = []
+    for part in cascode:
+        taps = taps_of(part)
+        if part.kind == "ptap":
+            tap = taps["gnd"]
+            block.wire("Metal3", tap.x - 0.2, GROUND_2[0], tap.x + 0.2, tap.y + 0.2, "gnd")
+            via("Metal3", "Metal4", tap.x - 0.2, GROUND_2[0], tap.x + 0.2, GROUND_2[1], "gnd")
+            continue
+        emitter, base, collector = taps["xlna.c1"], taps["xlna.b2"], taps["lna_out"]
+        block.wire("Metal3", emitter.x - 0.6, C1_STRAP[0], emitter.x + 0.6, emitter.y, "xlna.c1")
+        landings.append((emitter.x - 0.6, emitter.x + 0.6))
+        block.wire("Metal2", base.x - 0.2, B2_STRAP[0], base.x + 0.2, base.y + 0.2, "xlna.b2")
+        block.wire("Metal3", collector.x - 1.0, collector.y - 1.0, collector.x + 1.0, OUT_STRAP[1], "lna_out")
+        via("Metal3", "Metal4", collector.x - 1.0, OUT_STRAP[0], collector.x + 1.0, OUT_STRAP[1], "lna_out")
+        collectors.append(collector.x)
+    # drops from both rows can overlap on the strap, and one via array serves each overlap
+    merged = []
+    for x1, x2 in sorted(landings):
+        if merged and x1 <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], x2)
+        else:
+            merged.append([x1, x2])
+    for x1, x2 in merged:
+        via("Metal3", "Metal4", x1, C1_STRAP[0], x2, C1_STRAP[1], "xlna.c1")
+    block.wire("Metal4", merged[0][0], C1_STRAP[0], merged[-1][1], C1_STRAP[1], "xlna.c1")
+    cascode_right = cascode[-1].right
+
+    # cascode base decoupling east of the cascode row, its top plate down to the base strap of q2, its bottom plate
+    # on the ground of the row's ties
+    plate = cascode_right + 4.0
+    b2_island = plate - 1.9
+    device = named.pop("xlna.xcb2")
+    w, l = microns(device.params["w"]), microns(device.params["l"])
+    bottom = B2_STRAP[1] + 0.7
+    block.instances.append((drawer.pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}),
+                            db.Trans(db.Vector(round(snap(plate) / 0.001), round(snap(bottom) / 0.001)))))
+    block.wire("Metal5", plate - 0.6, bottom - 0.6, plate + w + 0.6, bottom + l + 0.6, "gnd")
+    block.wire("TopMetal1", b2_island - 1.0, bottom + 0.5, plate + 1.2, bottom + 2.5, "xlna.b2")
+    island(b2_island, bottom + 1.5, "xlna.b2", "Metal2")
+    block.wire("Metal2", b2_island - 0.7, B2_STRAP[0], b2_island + 0.7, bottom + 1.5, "xlna.b2")
+    bases = [t.x for part in q2 for t in part.taps if t.net == "xlna.b2"]
+    block.wire("Metal2", min(bases) - 0.2, B2_STRAP[0], b2_island + 0.7, B2_STRAP[1], "xlna.b2")
+    ground_x = plate + 2.0
+    block.wire("Metal5", ground_x - 1.0, GROUND_2[0], ground_x + 1.0, bottom, "gnd")
+    via("Metal4", "Metal5", ground_x - 1.0, GROUND_2[0], ground_x + 1.0, GROUND_2[1], "gnd")
+    ties = [t.x for part in cascode if part.kind == "ptap" for t in part.taps]
+    block.wire("Metal4", min(ties) - 0.2, GROUND_2[0], ground_x + 1.0, GROUND_2[1], "gnd")
+    top = bottom + l + 0.6
+    block.wire("Metal5", ground_x - 0.5, top - 1.0, ground_x + 0.5, top + 1.4, "gnd")
+    via("Metal3", "Metal5", ground_x - 0.5, top + 0.4, ground_x + 0.5, top + 1.4, "gnd")
+    exits.append(Tap("gnd", ground_x, top + 0.9, 1.0, 1, True))
+
+    # its feed from vcc, standing on the top plate's island
+    part = single("xlna.xrb2", 3)
+    taps = taps_of(part)
+    part.move(b2_island - taps["xlna.b2"].x, bottom + 3.4 - part.bottom)
+    absorb(part)
+    taps = taps_of(part)
+    block.wire("Metal3", b2_island - 0.2, bottom + 1.5, b2_island + 0.2, taps["xlna.b2"].y, "xlna.b2")
+    leave(taps["vcc"], 1)
+
+    # loads at lna_out, above the cascode row, east edge at the row's
+    loads = line_up(drawer, [single("xlna.xminvn"), single("xlna.xminvp"), single("xlna.xmdqh"),
+                             single("xlna.xrdqh"), single("xlna.xrdq"), single("xlna.xct", 2)], count)
+    shift = snap(cascode_right - loads[-1].right)
+    for part in loads:
+        part.move(shift, LOADS_BOTTOM - part.bottom)
+        absorb(part)
+    outs = collectors[:]
+    for part in loads:
+        for tap in part.taps:
+            if tap.net == "lna_out":
+                half = tap.width / 2
+                block.wire("Metal3", tap.x - half, OUT_STRAP[0], tap.x + half, tap.y + half, "lna_out")
+                via("Metal3", "Metal4", tap.x - half, OUT_STRAP[0], tap.x + half, OUT_STRAP[1], "lna_out")
+                outs.append(tap.x)
+            elif tap.net != "xlna.dqh":
+                leave(tap, 1)
+    drain = next(t for part in loads if part.name == "xlna.xmdqh" for t in part.taps if t.net == "xlna.dqh")
+    end = next(t for part in loads if part.name == "xlna.xrdqh" for t in part.taps if t.net == "xlna.dqh")
+    via("Metal3", "Metal4", drain.x - 0.2, drain.y - 0.2, drain.x + 0.2, drain.y + 0.2, "xlna.dqh")
+    via("Metal3", "Metal4", end.x - 0.2, end.y - 0.2, end.x + 0.2, end.y + 0.2, "xlna.dqh")
+    block.wire("Metal4", drain.x - 0.2, drain.y - 0.2, end.x + 0.2, drain.y + 0.2, "xlna.dqh")
+    block.wire("Metal4", end.x - 0.2, end.y - 0.2, end.x + 0.2, drain.y + 0.2, "xlna.dqh")
+    block.wire("Metal4", min(outs) - 1.0, OUT_STRAP[0], max(outs) + 1.0, OUT_STRAP[1], "lna_out")
+    block.labels.append(("Metal4", (min(outs) + max(outs)) / 2, sum(OUT_STRAP) / 2, "lna_out"))
+
+    # cex west of the row, its bottom plate on the emitter strap, its top plate down to the base strap
+    device = named.pop("xlna.xcex")
+    w, l = microns(device.params["w"]), microns(device.params["l"])
+    cex = -1.2 - 0.6 - w
+    block.instances.append((drawer.pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}),
+                            db.Trans(db.Vector(round(snap(cex) / 0.001), round(-1.5 / 0.001)))))
+    block.wire("Metal5", cex - 0.6, -2.1, cex + w + 0.6, -1.5 + l + 0.6, "emit")
+    emitters = [t.x for part in q1 for t in part.taps if t.net == "emit"]
+    edges = [cex + w - 1.0] + sorted(emitters)
+    for k in range(len(emitters)):
+        width = snap(max(EMIT_LEAST, (EMIT_STRAP[1] - EMIT_STRAP[0]) * (len(emitters) - k) / len(emitters)))
+        block.wire("Metal4", edges[k] - (1.0 if k else 0.0), EMIT_STRAP[0], edges[k + 1] + 1.0, EMIT_STRAP[0] + width,
+                   "emit")
+    via("Metal4", "Metal5", cex + w - 1.0, EMIT_STRAP[0], cex + w + 0.6, EMIT_STRAP[1], "emit")
+    block.labels.append(("Metal4", cex + w + 1.2, 0.0, "emit"))
+    base_island = cex + w - 1.2
+    block.wire("TopMetal1", base_island - 1.0, -4.4, base_island + 1.0, -0.3, "base")
+    island(base_island, -3.4, "base", "Metal5")
+    bases = [t.x for part in q1 for t in part.taps if t.net == "base"]
+    block.wire("Metal5", base_island - 0.7, BASE_STRAP[0], max(bases) + 0.2, BASE_STRAP[1], "base")
+    block.labels.append(("Metal5", base_island + 1.5, sum(BASE_STRAP) / 2, "base"))
+
+    # base feed under cex, from the base strap to an exit for vb
+    part = single("xlna.xrf")
+    taps = taps_of(part)
+    part.move(-1.5 - taps["base"].x, -4.3 - taps["base"].y)
+    absorb(part)
+    taps = taps_of(part)
+    tap = taps["base"]
+    block.wire("Metal3", tap.x - 0.2, tap.y - 0.2, tap.x + 0.2, BASE_STRAP[1], "base")
+    via("Metal3", "Metal5", tap.x - 0.2, BASE_STRAP[0], tap.x + 0.2, BASE_STRAP[1], "base")
+    leave(taps["vb"], -1)
+
+    # hl switch and capacitance west of cex, the switch between the two plates
+    part = single("xlna.xmchl", 2, True)
+    part.move(cex - 0.6 - 1.2 - part.right, -1.0 - part.bottom)
+    absorb(part)
+    taps = taps_of(part)
+    source, drain, gate = taps["emit"], taps["xlna.bhl"], taps["range"]
+    via("Metal3", "Metal5", source.x - 1.0, source.y - 1.0, source.x + 1.0, source.y + 1.0, "emit")
+    block.wire("Metal5", source.x - 1.0, source.y - 1.0, cex, source.y + 1.0, "emit")
+    via("Metal3", "Metal5", drain.x - 0.4, drain.y - 0.4, drain.x + 0.4, drain.y + 0.4, "xlna.bhl")
+    leave(gate, 1)
+    switch_left = part.left
+    tie = tie_down(switch_left + 1.39, -3.62)
+
+    device = named.pop("xlna.xchl")
+    w, l = microns(device.params["w"]), microns(device.params["l"])
+    chl = switch_left - 1.2 - 0.6 - w
+    block.instances.append((drawer.pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}),
+                            db.Trans(db.Vector(round(snap(chl) / 0.001), round(-1.5 / 0.001)))))
+    block.wire("Metal5", chl - 0.6, -2.1, chl + w + 0.6, -1.5 + l + 0.6, "xlna.bhl")
+    block.wire("Metal5", chl + w, drain.y - 0.4, drain.x + 0.4, drain.y + 0.4, "xlna.bhl")
+    block.wire("TopMetal1", chl + w - 1.0, 8.5, cex + 1.0, 10.2, "base")
+
+    # dc block at the west edge, two plates side by side
+    device = named.pop("xlna.xcb")
+    w, l = microns(device.params["w"]), microns(device.params["l"])
+    pieces = math.ceil(w * l / MIM_AREA)
+    w = snap(w / pieces)
+    right = chl - 0.6 - PLATE_GAP
+    for n in range(pieces):
+        x = right - 0.6 - w - (pieces - 1 - n) * (w + 2.4)
+        block.instances.append((drawer.pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}),
+                                db.Trans(db.Vector(round(snap(x) / 0.001), round(-1.5 / 0.001)))))
+        block.wire("Metal5", x - 0.6, -2.1, x + w + 0.6, -1.5 + l + 0.6, "lgin")
+        # the bottom plates merge into one, which has less edge than two
+        if n:
+            block.wire("Metal5", x - 1.8, -2.1, x - 0.6, -1.5 + l + 0.6, "lgin")
+            block.wire("TopMetal1", x - 3.4, l / 2 - 2.5, x + 1.0, l / 2 - 0.5, "rfin")
+            block.labels.append(("Metal5", x - 1.2, 4.0, "lgin"))
+            block.labels.append(("TopMetal1", x - 0.8, l / 2 - 1.5, "rfin"))
+
+    block.wire("Metal4", tie.left - 1.0, SHIELD[0], east, SHIELD[1], "gnd")
+
+    if named:
+        raise ValueError(f"the rf block has no place for {', '.join(sorted(named))}")
+    block.taps = exits
+    return block
 
 
 def route(cell, layout, placed, ports, heavy):
@@ -522,11 +838,17 @@ def route(cell, layout, placed, ports, heavy):
         trunks[net] = (x - width_of(net, True), x)
         x -= width_of(net, True) + SPACE
 
+    wires, labelled = [], set()
     for sequence in rows:
         for part in sequence:
             for index, trans in part.instances:
                 cell.insert(db.CellInstArray(index, trans))
             shapes.extend((layer, rect, None) for layer, rect in part.shapes)
+            wires.extend(part.wires)
+            for layer, x, y, text in part.labels:
+                label = db.DText(text, db.DTrans(db.DVector(snap(x), snap(y))))
+                cell.shapes(layout.layer(*LAYERS[layer + ".text"])).insert(label)
+                labelled.add(text)
     for taps, tracks in channels:
         for net, (y1, y2) in tracks.items():
             for tap in taps[net]:
@@ -544,8 +866,20 @@ def route(cell, layout, placed, ports, heavy):
         levels = [channels[k][1][net] for k in where[net]]
         shapes.append(("Metal3", (x1, min(a for a, _ in levels), x2, max(b for _, b in levels)), net))
 
+    # inner nets labelled with their flattened schematic names on one of their tracks
+    named = set()
+    for taps, tracks in channels:
+        for net, (y1, y2) in tracks.items():
+            if net in ports or net in named or not net.startswith(NAMED):
+                continue
+            named.add(net)
+            text = db.DText(net.replace(".", "_"), db.DTrans(db.DVector(snap(taps[net][0].x), snap((y1 + y2) / 2))))
+            cell.shapes(layout.layer(*LAYERS["Metal4.text"])).insert(text)
+
     # port labels on their trunks
     for port in ports:
+        if port in labelled:
+            continue
         if port not in trunks:
             raise ValueError(f"port {port} connects to no device")
         x1, x2 = trunks[port]
@@ -553,9 +887,13 @@ def route(cell, layout, placed, ports, heavy):
         text = db.DText(port, db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((a + b) / 2))))
         cell.shapes(layout.layer(*LAYERS["Metal3.text"])).insert(text)
 
-    check_routing(shapes)
-    for layer, rect, _ in shapes:
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*map(snap, rect)))
+    check_routing(shapes + wires)
+    for layer, (x1, y1, x2, y2), _ in shapes:
+        if layer in VIA_RULES:
+            # a cut keeps its exact size, which snapping both edges of an off-grid one would change
+            x1, y1 = snap(x1), snap(y1)
+            x2, y2 = x1 + VIA_RULES[layer][0], y1 + VIA_RULES[layer][0]
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*map(snap, (x1, y1, x2, y2))))
     return rows, trunks
 
 
@@ -570,12 +908,12 @@ def choose_sides(sequence, previous):
         down = sum(tap.side < 0 for tap in found) + (len(found) if net in previous else 0)
         side = -1 if down > len(found) - down or (net in previous and down == len(found) - down) else 1
         for tap in found:
-            tap.side = side
+            tap.side = tap.side if tap.fixed else side
 
 
 def check_routing(shapes):
     """spaces between the drops, tracks and trunks of different nets, before anything is written"""
-    for layer in ("Metal3", "Metal4"):
+    for layer in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
         by_net = {}
         for name, rect, net in shapes:
             if name == layer and net is not None:
