@@ -16,6 +16,7 @@ sys.path[:0] = [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayou
 import pya  # noqa: E402,F401  the kit's PCell library loads through pya
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+import rule_margins  # noqa: E402
 
 TOP = "rxfe_lna_core"
 NETLISTS = [ROOT / "ip" / "rxfe_lna_core.spice", ROOT / "ip" / "rxfe_lna.spice", ROOT / "ip" / "rxfe_bias.spice"]
@@ -634,10 +635,11 @@ def rf_block(drawer, devices, count):
         block.wire("Metal3", collector.x - 1.0, collector.y - 1.0, collector.x + 1.0, OUT_STRAP[1], "lna_out")
         via("Metal3", "Metal4", collector.x - 1.0, OUT_STRAP[0], collector.x + 1.0, OUT_STRAP[1], "lna_out")
         collectors.append(collector.x)
-    # drops from both rows can overlap on the strap, and one via array serves each overlap
+    # drops from both rows can overlap on the strap, and one via array serves each overlap. Drops closer than the
+    # wide-line space are joined as well, because the gap left between two wide drops would break that rule.
     merged = []
     for x1, x2 in sorted(landings):
-        if merged and x1 <= merged[-1][1]:
+        if merged and x1 < merged[-1][1] + SPACE:
             merged[-1][1] = max(merged[-1][1], x2)
         else:
             merged.append([x1, x2])
@@ -928,6 +930,18 @@ def check_routing(shapes):
                     raise ValueError(f"{layer}: {net} and {other} come closer than {SPACE} um near {box}")
 
 
+def check_wide_spaces(layout, cell):
+    """the wide-line spaces of the whole cell, as layout/rule_margins.py measures them, before anything is written"""
+    for rule in rule_margins.SPACE_RULES:
+        index = layout.find_layer(*rule_margins.METALS[rule.layer])
+        if index is None:
+            continue
+        space = rule_margins.least_space(db.Region(cell.begin_shapes_rec(index)), rule, layout.dbu)
+        if space.least_um is not None and space.least_um < rule.space_um - 1e-6:
+            raise ValueError(f"{rule.name}: a space of {space.least_um:.3f} um beside a wide line, "
+                             f"under the {rule.space_um:g} um of the rule")
+
+
 def heavy_nets(devices):
     heavy = set(HEAVY)
     for _ in range(len(devices)):
@@ -968,6 +982,7 @@ def main():
     drawer = Drawer(layout, heavy)
     placed = place(drawer, assign_rows(devices))
     rows, trunks = route(cell, layout, placed, ports, heavy)
+    check_wide_spaces(layout, cell)
 
     args.gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.gds))
