@@ -54,13 +54,13 @@ Every block is a hand-written SPICE subcircuit built from npn13G2, rsil, rppd an
 
 | Block | File | Contents |
 |---|---|---|
-| LNA | ip/rxfe_lna.spice | 9.6 pF DC block, Q1 (ten npn13G2 of Nx = 4), cascode Q2 with its base decoupled near vcc, 4 kΩ base feed, Cex, load de-Q with a PMOS-switched HL branch |
-| Bias cell | ip/rxfe_bias.spice | reference mirror, 4-bit trim array, replica of Q1 with its N x R_F feed and the rsil copy of the Ls loss, two-stage NPN error amplifier, LO buffer bias |
-| LNA core | ip/rxfe_lna_core.spice | rxfe_lna and rxfe_bias, the cell to be drawn |
-| Mixer | ip/rxfe_mixer.spice | RF coupling, degenerated Q3 with four of six legs switched off in HL, switching pair, LO coupling, IF tank capacitors and the IF common-mode feed |
+| LNA | ip/rxfe_lna.spice | 9.6 pF DC block, Q1 (ten npn13G2 of Nx = 4), cascode Q2 with its base decoupled near vcc, 8 kΩ base feed, Cex with 380 fF switched in for HL, 180 Ω load de-Q with a PMOS-switched 12 Ω HL branch |
+| Bias cell | ip/rxfe_bias.spice | reference mirror, 4-bit trim array, replica of Q1 with its 80 kΩ N x R_F feed and the rsil copy of the Ls loss, two-stage NPN error amplifier, LO buffer bias |
+| LNA core | ip/rxfe_lna_core.spice | rxfe_lna and rxfe_bias, the drawn cell (layout/rxfe_lna_core.py) |
+| Mixer | ip/rxfe_mixer.spice | RF coupling, six Q3 legs with 60 Ω of rsil each that an NMOS shorts in LP, switching pair, LO coupling, IF tank capacitors and the IF common-mode feed with a second branch in HL |
 | LO buffer | ip/rxfe_lobuf.spice | DC block, 50 Ω termination, pair with unequal loads for amplitude balance |
 | Coil | ip/rxfe_coil.spice | lumped coil model |
-| Front end | ip/rxfe_top.spice | the blocks with Lg 1.83 nH, Ls 0.22 nH, Lload 0.7 nH and two 15 nH IF coils |
+| Front end | ip/rxfe_top.spice | the blocks with Lg 1.35 nH, Ls 0.22 nH, Lload 0.7 nH and two 15 nH IF coils |
 | Control | rtl/rxfe_ctrl.sv | one trim code for each range, serial port, reset to code 6 |
 
 ### Pins of rxfe_top
@@ -92,26 +92,40 @@ NFmin stays within 0.05 dB of its least value from 28 to 215 µA per unit at typ
 
 ## Bias and trim
 
-The replica (four npn13G2 of Nx = 1, a tenth of Q1) sits in an rppd string from vcc. A two-stage NPN error amplifier compares its drop with the drop of the trimmed reference current in a matched rppd and drives vb, the common base node, so the amplifier and not the reference supplies every base current. Q1 is fed from vb through 4 kΩ and the replica through 40 kΩ, so both base-feed drops follow beta. The HL range compares a tap at 3/8 of the replica string, so the range ratio rests on resistor matching. The amplifier's dominant pole is set by a 10 pF Miller capacitor, and its unused first-stage output is held at AC ground.
+The replica (four npn13G2 of Nx = 1, a tenth of Q1) sits in an rppd string from vcc. A two-stage NPN error amplifier compares its drop with the drop of the trimmed reference current in a matched rppd and drives vb, the common base node, so the amplifier and not the reference supplies every base current. Q1 is fed from vb through 8 kΩ and the replica through 80 kΩ, so both base-feed drops follow beta. The HL range compares a tap at 3/8 of the replica string, so the range ratio rests on resistor matching, and a PMOS shorts the rest of the string in HL to keep the replica out of saturation at 1.4 V.
+
+The amplifier is built so that a supply edge is common mode. Its first-stage tails are resistors from the replica's emitter level and its loads 1.6 times as large, so the first-stage outputs move a fifth of a supply step. The unused output o1b is held at AC ground, the second stage runs at 400 µA, and the vb load is fed from vcc through a 2.5 kΩ and 20 pF low-pass. The dominant pole is set by a 5 pF Miller capacitor, and 0.5 pF across the replica feed removes the pole of that feed with the replica's Miller capacitance.
 
 The reference current into the trim array is I_unit x (24 + code), with code 6 as nominal and reset value. At 27 C and 1.5 V, the tester selects LP, writes each code 0 to 15, reads the vcclna current and keeps the code nearest 3.0 mA. It then does the same in HL against 8.0 mA. Both codes are held in rxfe_ctrl over temperature and supply, and the range pin selects which one drives trim3 to trim0. The trim bench repeats this at each corner's process and mismatch sample.
 
 ## Benches
 
+Every bench of `signoff/rxfe.toml` runs on the extracted core, with the mixer, the LO buffer and the coils as schematics.
+
 | Bench | Kind | Figures |
 |---|---|---|
-| chain_lp | deck | conv_gain_db, the 644 MHz bin over eight IF periods after ten |
+| chain_lp | deck | conv_gain_db, the 644 MHz bin over IF periods 16 to 24 |
+| band | deck | conv_gain_db at 5742 MHz (LO 5104, IF 638) and 5850 MHz (LO 5200, IF 650) |
 | lna_sp | deck | s11_lp_db, s11_hl_db, mu_lp_min, mu_hl_min, Zin at 5.8 GHz |
 | lna_noise | deck | nf_db, with a noiseless source and a 290 K reference |
 | lna_iip3 | deck | iip3_dbm from -30 and -25 dBm per tone, vce_q2_min_v |
 | trim | command (benches/trim.py) | error_lp_pct, error_hl_pct, span_margin_pct, untrimmed_pct, codes, base current and feed drops |
 | vce | deck with post script | vce_max_v over every HBT group in both ranges |
 | bias_loop | deck | pm_deg by Tian's method, broken between vb and vbr |
+| supply_step | deck with post script | peak_pct and settle_ns of the vcclna current through a 0.2 V supply step in 1 ns |
 | power | deck | power_lp_mw, power_hl_mw from a transient with the LO on |
 | ctrl_reset | command (Icarus) | unknown_outputs |
 
-The measurements are in benches/meas/ and benches/*.py, and each has known-answer tests under tests/.
+The decks that probe the core's inner nets (vce, lna_iip3, bias_loop) place the core themselves and include `benches/frontend.inc` for the rest of rxfe_top, because signoff maps inner nets to the extracted netlist only behind an instance in the deck. The measurements are in benches/meas/ and benches/*.py, and each has known-answer tests under tests/.
+
+`signoff/rxfe_core.toml` judges the drawn core alone: the kit's DRC, LVS against the core's schematic, extraction, and the LP noise figure on the extracted core at every corner.
+
+Longer records run outside CI from `benches/records.toml`, which adds the crossings as corners: `make compression`, `make crossings`, `make supply-transfer`, `make operating-point`, `make trim-mc` and `make temp-sweep`.
 
 ## Layout
 
-The LNA core will be drawn by a klayout.db script with the PDK's npn13G2 cells, Q1 and the replica interleaved in one row with dummies at both ends, and the trim units with their switches in a row beside it. Substrate ties are placed so that every part of an N+ area outside a well lies within 20 µm of one (LU.b), and wide lines keep the wide-line spaces: 0.22 µm on Metal1 wider than 0.3 µm and 0.24 µm on Metal2 to Metal5 wider than 0.39 µm over a run above 1 µm, 0.6 µm where width and run pass 10 µm, and 5 µm on TopMetal2 wider than 5 µm over a run above 50 µm. Besides the PDK's DRC, a short klayout.db script of the project measures both rules on the drawn core and runs in CI with its own tests. Neither the layout nor that script exists yet.
+The LNA core is drawn by `layout/rxfe_lna_core.py` (`make layout`), a klayout.db script that reads the core's three netlists and places the PDK's npn13G2 cells and PCells one at a time, so the drawing follows every change of size or device. The GDS is built in CI and never committed. The LNA's RF devices form one block: Q1 and the four replica units interleaved in one row with dummies at both ends, a tapered Metal4 emitter strap and a Metal5 base strap over the row, the cascode directly above with a short collector strap, and Cex, the HL capacitance, the base feed and the DC block at the input end. The bias cell follows in rows with one channel of tracks above and below each row: the replica string beside the reference resistor in one orientation, the error amplifier's input pairs in ABBA order, and the trim units with their degeneration and switches in a row. Every port is labelled on Metal3 in the top cell, and every inner net of the bias cell carries a label with its flattened name, so the extracted netlist keeps the schematic's names.
+
+![Layout of rxfe_lna_core](doc/layout.png)
+
+Substrate ties are placed so that every part of an N+ area outside a well lies within 20 µm of one (LU.b), and wide lines keep the wide-line spaces: 0.22 µm on Metal1 wider than 0.3 µm and 0.24 µm on Metal2 to Metal5 wider than 0.39 µm over a run above 1 µm, 0.6 µm where width and run pass 10 µm, and 5 µm on TopMetal2 wider than 5 µm over a run above 50 µm. The drawing script checks these spaces before it writes the GDS. Besides the PDK's DRC, `layout/rule_margins.py` measures both rules on the drawn core and prints the margins in CI.
