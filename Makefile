@@ -28,7 +28,7 @@ density: deps layout
 		$(SIGNOFF) sim $(CONFIG) lna_iip3 --corner $$corner || exit 1; \
 	done
 
-layout: $(GDS)
+layout: deps $(GDS)
 
 $(GDS): layout/rxfe_lna_core.py layout/rule_margins.py ip/rxfe_lna_core.spice ip/rxfe_lna.spice ip/rxfe_bias.spice
 	$(PYTHON) layout/rxfe_lna_core.py
