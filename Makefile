@@ -49,10 +49,13 @@ pending:
 # production trim over 300 fixed-seed mismatch samples
 trim-mc: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300 --out build/records/trim-mc
+	$(PYTHON) scripts/trim_search.py worst build/records/trim-mc/spec/values.csv signoff/rxfe.limits.toml
 
 # vcclna current from -40 to 85 C with the codes found at 27 C and 1.5 V
 temp-sweep: layout
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at temp=-40,-15,10,35,60,85 --out build/records/temp-sweep
+	mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --at temp=-40,-15,10,35,60,85 --out build/records/temp-sweep > build/records/temp-sweep.txt
+	$(PYTHON) scripts/trim_search.py held build/records/temp-sweep.txt
 
 # input 1 dB compression of the chain in both ranges at typical
 compression: layout

@@ -13,8 +13,8 @@ import trim_search as search  # noqa: E402
 
 COIL = ROOT / "ip" / "rxfe_coil.spice"
 TOP = ROOT / "ip" / "rxfe_top.spice"
+LNA = ROOT / "ip" / "rxfe_lna.spice"
 SOURCES = ROOT / "benches" / "sources.inc"
-Q1_UNITS = "abcdefghij"
 
 # the held and check points of a second run must see the same mismatch draw as the sweep
 SAME_SAMPLE_PCT = 0.05
@@ -37,14 +37,29 @@ rsource rfin 0 50
 
 * coils copied from rxfe_top, because the dc loss of ls sets the current that the replica copies
 {coils}
-"""
 
-# q1 base current from its schematic instances, which an extracted netlist would rename
-BASE_CURRENT = " + ".join(f"@q.xcore.xlna.xq1{unit}.qnpn13g2[ib]" for unit in Q1_UNITS)
+* Q1's base current is the drop across the base feed over its resistance. The feed inside the core
+* is not reachable once extracted, so a copy without mismatch is held at the same terminal voltages
+* and its current is read.
+efeedtop feedtop 0 vb 0 1
+efeedbottom feedbottom 0 base 0 1
+xfeed feedtop feedmid 0 {feed}
+vfeed feedmid feedbottom 0
+
+* The first newton run of a cold op starts every hbt at its critical voltage, where self-heating
+* turns into a NaN and a singular matrix can follow. Gmin stepping from the start skips that run.
+.option noopiter
+"""
 
 
 def fail(message):
     raise RuntimeError(message)
+
+
+def feed_copy():
+    model, parameters = search.feed_line(LNA.read_text())
+    parameters["mm_ok"] = "0"
+    return " ".join([model, *(f"{key}={value}" for key, value in parameters.items())])
 
 
 def environment():
@@ -55,7 +70,7 @@ def environment():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist, COIL, TOP, SOURCES):
+    for path in (header, netlist, COIL, TOP, LNA, SOURCES):
         if not path.is_file():
             fail(f"file not found: {path}")
     if "rxfe_lna_core" not in netlist.read_text().lower():
@@ -82,7 +97,7 @@ def control(points):
             "destroy all",
             "op",
             "let ivcc = -i(vlna)",
-            f"let ibase = {BASE_CURRENT}",
+            "let ibase = i(vfeed)",
             "let droprf = v(vb) - v(base)",
             "let droprnf = v(vb) - v(bp)",
             f'echo "{search.TAG} {step} {range_name} {code} {temp:g} {vdd:g} $&ivcc $&ibase $&droprf $&droprnf"',
@@ -99,7 +114,8 @@ def simulate(folder, name, header, netlist, points):
         f'.include "{netlist}"',
         f'.include "{COIL}"',
         "",
-        CIRCUIT.format(reset_code=search.RESET_CODE, sources=SOURCES, coils="\n".join(search.coil_lines(TOP.read_text()))),
+        CIRCUIT.format(reset_code=search.RESET_CODE, sources=SOURCES, coils="\n".join(search.coil_lines(TOP.read_text())),
+                       feed=feed_copy()),
         ".control",
         "set num_threads=1",
         control(points),

@@ -1,5 +1,10 @@
+import csv
+import io
 import math
 import re
+import sys
+import tomllib
+from pathlib import Path
 from typing import NamedTuple
 
 TARGETS_MA = {"lp": 3.0, "hl": 8.0}
@@ -16,6 +21,13 @@ TAG = "trim_point"
 STEPS = ("sweep", "held", "check")
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
 COILS = {"xlg": ("lgin", "base"), "xls": ("emit", "gnd"), "xlload": ("vcclna", "lna_out")}
+FEED = ("xrf", ("vb", "base", "gnd"))
+BENCH = "trim"
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+SAMPLE = re.compile(r"\bsample (\d+)$")
+TEMPERATURE_RUN = re.compile(r"^trim (\S+) temp=(\S+): (.*)$")
+HELD_FIGURES = [f"{figure}_{name}{unit}" for name in TARGETS_MA
+                for figure, unit in (("code", ""), ("i", "_ma"), ("error", "_pct"))]
 
 
 class Point(NamedTuple):
@@ -92,6 +104,39 @@ def coil_lines(text):
     return [found[name] for name in COILS]
 
 
+def feed_line(text):
+    name, nodes = FEED
+    found = []
+    inside = False
+    for line in text.splitlines():
+        card = line.split("$")[0].strip()
+        fields = card.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "rxfe_lna"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword == name:
+            found.append(fields)
+    if len(found) != 1:
+        raise ValueError(f"rxfe_lna holds {len(found)} base feeds named {name}, not one")
+    fields = found[0]
+    if len(fields) < 5 or tuple(field.lower() for field in fields[1:4]) != nodes:
+        raise ValueError(f"base feed {name} does not run from vb to base with gnd as its body: {' '.join(fields)!r}")
+    model = fields[4]
+    parameters = {}
+    for field in fields[5:]:
+        key, equals, value = field.partition("=")
+        if not equals or not key or not value:
+            raise ValueError(f"unreadable parameter {field!r} of the base feed")
+        parameters[key.lower()] = value
+    if "w" not in parameters or "l" not in parameters:
+        raise ValueError(f"base feed {name} has no w or l: {' '.join(fields)!r}")
+    return model, parameters
+
+
 def sweep_currents(points, range_name):
     found = {code: point.current_ma for (step, name, code), point in points.items()
              if step == "sweep" and name == range_name}
@@ -155,3 +200,105 @@ def largest_error(values):
 
 def smallest_margin(values):
     return min(finite_values(values))
+
+
+# records made from signoff's run folders
+
+def trim_rows(text):
+    rows = {}
+    for row in tomllib.loads(text).get("spec", []):
+        if not str(row.get("figure", "")).startswith(f"{BENCH}."):
+            continue
+        if ("min" in row) == ("max" in row):
+            raise ValueError(f"row {row.get('name')} has no single limit")
+        rows[row["name"]] = "min" if "min" in row else "max"
+    if not rows:
+        raise ValueError(f"no rows of bench {BENCH} in the limits")
+    return rows
+
+
+def read_values(text):
+    reader = csv.reader(io.StringIO(text))
+    if next(reader, None) != VALUE_COLUMNS:
+        raise ValueError(f"values table does not start with {','.join(VALUE_COLUMNS)}")
+    values = {}
+    for fields in reader:
+        if len(fields) != len(VALUE_COLUMNS):
+            raise ValueError(f"garbled values line {','.join(fields)!r}")
+        row, where, value, unit, _ = fields
+        values.setdefault(row, []).append((number(value, ",".join(fields)), where, unit))
+    return values
+
+
+def worst(values, direction):
+    finite_values(value for value, *_ in values)
+
+    # on a tie the first one listed is kept
+    pick = max if direction == "max" else min
+    return pick(values, key=lambda item: item[0])
+
+
+def worst_samples(values_text, limits_text):
+    values = read_values(values_text)
+    found = []
+    for row, direction in trim_rows(limits_text).items():
+        if row not in values:
+            raise ValueError(f"row {row} has no values")
+        samples = [item for item in values[row] if SAMPLE.search(item[1])]
+        value, where, unit = worst(samples or values[row], direction)
+        found.append((row, direction, value, unit, where, len(samples)))
+    return found
+
+
+def held_currents(text):
+    runs = {}
+    for line in text.splitlines():
+        match = TEMPERATURE_RUN.match(line.strip())
+        if not match:
+            continue
+        temp = number(match[2], line)
+        figures = {}
+        for item in match[3].split(", "):
+            name, equals, value = item.partition("=")
+            if not equals:
+                raise ValueError(f"garbled figure {item!r} in {line!r}")
+            figures[name] = number(value, line)
+        missing = [name for name in HELD_FIGURES if name not in figures]
+        if missing:
+            raise ValueError(f"figures {missing} missing at {temp:g} C")
+        if temp in runs:
+            raise ValueError(f"{temp:g} C reported twice")
+        runs[temp] = figures
+    if not runs:
+        raise ValueError("no trim runs at a set temperature")
+    for range_name in TARGETS_MA:
+        codes = {runs[temp][f"code_{range_name}"] for temp in runs}
+        if len(codes) != 1:
+            raise ValueError(f"{range_name} code changes over temperature: {sorted(codes)}")
+    return dict(sorted(runs.items()))
+
+
+def main(arguments):
+    if len(arguments) == 3 and arguments[0] == "worst":
+        for row, direction, value, unit, where, count in worst_samples(Path(arguments[1]).read_text(),
+                                                                       Path(arguments[2]).read_text()):
+            print(f"{row}: {'largest' if direction == 'max' else 'least'} {value:.5g} {unit} at {where}, {count} samples")
+        return 0
+    if len(arguments) == 2 and arguments[0] == "held":
+        runs = held_currents(Path(arguments[1]).read_text())
+        print("| Temperature (C) | LP code | LP current (mA) | LP error (%) | HL code | HL current (mA) | HL error (%) |")
+        print("|---|---|---|---|---|---|---|")
+        for temp, figures in runs.items():
+            cells = [f"{temp:g}"] + [f"{figures[name]:.5g}" for name in HELD_FIGURES]
+            print("| " + " | ".join(cells) + " |")
+        return 0
+    print("usage: trim_search.py worst VALUES_CSV LIMITS_TOML | held SIM_OUTPUT", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"trim_search: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -106,6 +106,35 @@ def test_figures_from_a_known_array(tmp_path):
     assert "option temp=85" in held and "alterparam vdd=1.4" in held
 
 
+def feed_of_the_lna():
+    cards = [line.split("$")[0].split() for line in (ROOT / "ip" / "rxfe_lna.spice").read_text().splitlines()]
+    feeds = [card for card in cards if card and card[0].lower() == "xrf"]
+    assert len(feeds) == 1
+    return feeds[0]
+
+
+def test_deck_reads_ports_and_a_copy_of_the_base_feed(tmp_path):
+    result = run_bench(fake_environment(tmp_path, "good"))
+
+    assert result.returncode == 0, result.stderr
+    for name in ("trim_sweep.sp", "trim_held.sp"):
+        deck = (tmp_path / "run" / name).read_text()
+        lines = deck.splitlines()
+        copy = [line.split() for line in lines if line.startswith("xfeed ")]
+        assert copy == [["xfeed", "feedtop", "feedmid", "0", *feed_of_the_lna()[4:], "mm_ok=0"]]
+        assert "efeedtop feedtop 0 vb 0 1" in lines and "efeedbottom feedbottom 0 base 0 1" in lines
+        assert "vfeed feedmid feedbottom 0" in lines
+        assert "let ibase = i(vfeed)" in lines
+        assert "let droprf = v(vb) - v(base)" in lines and "let droprnf = v(vb) - v(bp)" in lines
+
+        # nothing inside the core, which extraction flattens and renames
+        control = deck.split(".control")[1]
+        assert "@" not in control and "xcore." not in deck
+
+        # every operating point starts with gmin stepping
+        assert ".option noopiter" in lines
+
+
 @pytest.mark.parametrize("mode, message", [
     ("exit", "exited with 3"),
     ("garbled", "garbled"),
@@ -170,6 +199,9 @@ def test_bench_on_the_typical_corner(tmp_path):
                        SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_TEMP="27", SIGNOFF_VDD="1.5")
 
+    parameters = dict(field.split("=") for field in feed_of_the_lna()[5:])
+    feed_kohm = 0.26 * float(parameters["l"].rstrip("u")) / float(parameters["w"].rstrip("u"))
+
     result = run_bench(environment)
 
     assert result.returncode == 0, result.stderr
@@ -186,8 +218,8 @@ def test_bench_on_the_typical_corner(tmp_path):
         assert found[f"error_{name}_pct"] == pytest.approx(abs(found[f"i_{name}_ma"] / target - 1) * 100, abs=2e-3)
         assert found[f"error_{name}_pct"] < 2.5
 
-        # both feeds carry about 4 kohm per Q1 base current, so the drops agree in mV against uA
-        assert found[f"drop_rf_{name}_mv"] / found[f"ib_q1_{name}_ua"] == pytest.approx(4.0, rel=0.2)
+        # the drop over the base current is the feed's rppd at 260 ohm per square, and the replica feed drops as much
+        assert found[f"drop_rf_{name}_mv"] / found[f"ib_q1_{name}_ua"] == pytest.approx(feed_kohm, rel=0.1)
         assert found[f"drop_rnf_{name}_mv"] == pytest.approx(found[f"drop_rf_{name}_mv"], rel=0.2)
     assert 0 < found["span_margin_pct"] < 50
     assert 0 <= found["untrimmed_pct"] < 30

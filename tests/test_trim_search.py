@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -234,3 +235,161 @@ def test_coils_are_copied_from_the_front_end():
 def test_bad_coils_fail(old, new):
     with pytest.raises(ValueError):
         search.coil_lines(TOP.replace(old, new))
+
+
+# base feed of the lna
+
+LNA = """\
+.subckt rxfe_bias vcc gnd vb bp
+xrf vb bp gnd rppd w=0.5u l=70u
+.ends rxfe_bias
+.subckt rxfe_lna vcclna vcc gnd rfin lgin base emit lna_out vb range
+xcb rfin lgin cap_cmim w=80u l=80u
+XRF vb base gnd rppd w=0.5u l=14.8u b=1 $ 8 kohm
+.ends rxfe_lna
+"""
+
+
+def test_base_feed_is_read_from_the_lna():
+    assert search.feed_line(LNA) == ("rppd", {"w": "0.5u", "l": "14.8u", "b": "1"})
+
+
+def test_base_feed_of_the_project_is_read():
+    model, parameters = search.feed_line((ROOT / "ip" / "rxfe_lna.spice").read_text())
+
+    assert model == "rppd"
+    assert set(parameters) >= {"w", "l"}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XRF vb base gnd rppd w=0.5u l=14.8u b=1 $ 8 kohm\n", ""),
+    ("XRF vb base gnd rppd w=0.5u l=14.8u b=1 $ 8 kohm\n", "XRF vb base gnd rppd w=0.5u l=14.8u b=1\n" * 2),
+    ("XRF vb base gnd", "XRF base vb gnd"),
+    ("XRF vb base gnd", "XRF vb base vcc"),
+    ("w=0.5u l=14.8u", "l=14.8u"),
+    ("w=0.5u l=14.8u", "w=0.5u l14.8u"),
+    ("rppd w=0.5u l=14.8u b=1", ""),
+])
+def test_bad_base_feed_fails(old, new):
+    with pytest.raises(ValueError):
+        search.feed_line(LNA.replace(old, new))
+
+
+# worst sample of a run
+
+LIMITS = """\
+[[spec]]
+name = "itrim_lp_mc"
+figure = "trim.error_lp_pct"
+max = 6
+samples = 30
+
+[[spec]]
+name = "span_mc"
+figure = "trim.span_margin_pct"
+min = 0
+samples = 30
+
+[[spec]]
+name = "power_lp"
+figure = "power.power_lp_mw"
+max = 12
+"""
+
+
+def table(lines):
+    return "\n".join(["row,where,value,unit,netlist", *lines]) + "\n"
+
+
+ERRORS = ["itrim_lp_mc,tt sample 1,2.5,%,schematic", "itrim_lp_mc,tt sample 2,4.75,%,schematic",
+          "itrim_lp_mc,tt sample 3,0.5,%,schematic"]
+MARGINS = ["span_mc,tt sample 1,20.5,%,schematic", "span_mc,tt sample 2,12.25,%,schematic",
+           "span_mc,tt sample 3,31,%,schematic"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_samples_in_both_orders(order):
+    found = search.worst_samples(table(ERRORS[::order] + MARGINS[::order]), LIMITS)
+
+    assert found == [("itrim_lp_mc", "max", 4.75, "%", "tt sample 2", 3),
+                     ("span_mc", "min", 12.25, "%", "tt sample 2", 3)]
+
+
+def test_worst_ignores_the_nominal_run_beside_the_samples():
+    lines = ["itrim_lp_mc,tt,5.5,%,schematic", *ERRORS, "span_mc,tt,1,%,schematic", *MARGINS]
+
+    found = search.worst_samples(table(lines), LIMITS)
+
+    assert [item[2] for item in found] == [4.75, 12.25]
+
+
+@pytest.mark.parametrize("values, limits", [
+    (table(ERRORS), LIMITS),
+    (table(ERRORS + MARGINS).replace("12.25", "12.2.5"), LIMITS),
+    (table(ERRORS + MARGINS).replace("12.25", "nan"), LIMITS),
+    (table(ERRORS + MARGINS).replace("tt sample 2,4.75", "tt sample 2"), LIMITS),
+    (table(ERRORS + MARGINS).replace("row,where", "where,row"), LIMITS),
+    ("", LIMITS),
+    (table(ERRORS + MARGINS), LIMITS.replace("min = 0", "")),
+    (table(ERRORS + MARGINS), LIMITS.replace('figure = "trim.', 'figure = "other.')),
+    (table(ERRORS + MARGINS), LIMITS.replace("[[spec]]", "[spec", 1)),
+])
+def test_bad_values_or_limits_fail(values, limits):
+    with pytest.raises((ValueError, search.tomllib.TOMLDecodeError)):
+        search.worst_samples(values, limits)
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_search.py"), *map(str, arguments)],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_worst_from_the_command_line(tmp_path):
+    (tmp_path / "values.csv").write_text(table(MARGINS + ERRORS))
+    (tmp_path / "limits.toml").write_text(LIMITS)
+
+    result = run_script("worst", tmp_path / "values.csv", tmp_path / "limits.toml")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["itrim_lp_mc: largest 4.75 % at tt sample 2, 3 samples",
+                                          "span_mc: least 12.25 % at tt sample 2, 3 samples"]
+
+
+def test_worst_of_a_missing_run_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+
+    result = run_script("worst", tmp_path / "values.csv", tmp_path / "limits.toml")
+
+    assert result.returncode == 1
+    assert "values.csv" in result.stderr
+    assert result.stdout == ""
+
+
+# currents held over temperature
+
+HELD = """\
+trim tt temp=-40: error_lp_pct=1.5, error_hl_pct=2.25, span_margin_pct=21, untrimmed_pct=2.7, code_lp=7, i_lp_ma=2.955, ib_q1_lp_ua=3.6, drop_rf_lp_mv=29, drop_rnf_lp_mv=29, code_hl=6, i_hl_ma=8.18, ib_q1_hl_ua=10, drop_rf_hl_mv=80, drop_rnf_hl_mv=80
+trim tt temp=85: error_lp_pct=0.5, error_hl_pct=3.5, span_margin_pct=21, untrimmed_pct=2.7, code_lp=7, i_lp_ma=3.015, ib_q1_lp_ua=3.6, drop_rf_lp_mv=29, drop_rnf_lp_mv=29, code_hl=6, i_hl_ma=7.72, ib_q1_hl_ua=10, drop_rf_hl_mv=80, drop_rnf_hl_mv=80
+"""
+
+
+def test_held_currents_over_temperature():
+    runs = search.held_currents("row itrim_lp, met\n" + HELD)
+
+    assert list(runs) == [-40.0, 85.0]
+    assert runs[-40.0]["i_lp_ma"] == 2.955
+    assert runs[85.0]["i_hl_ma"] == 7.72
+    assert runs[85.0]["code_hl"] == 6
+
+
+@pytest.mark.parametrize("old, new", [
+    ("code_lp=7, i_lp_ma=3.015", "code_lp=8, i_lp_ma=3.015"),
+    ("i_hl_ma=7.72, ", ""),
+    ("i_hl_ma=7.72", "i_hl_ma=7.7.2"),
+    ("i_hl_ma=7.72", "i_hl_ma 7.72"),
+    ("temp=85", "temp=-40"),
+    (HELD, "trim tt: error_lp_pct=1.5\n"),
+])
+def test_bad_held_currents_fail(old, new):
+    with pytest.raises(ValueError):
+        search.held_currents(HELD.replace(old, new))
