@@ -7,7 +7,7 @@ import sys
 
 RANGES = {"lp": "vce_range0", "hl": "vce_range1"}
 DEVICES = ("q1 q2 q3 q4 q5 q6 q7 qr1 qr2 qf1 qf2 qf3 qf4 qf5 qf6 qt0 qt1 qt2 "
-           "qt3a qt3b qp qal qbl qah qbh qc1 qc2 qlo").split()
+           "qt3a qt3b qp qrc qal qbl qah qbh qc1 qc2 qlo").split()
 MIN_POINTS = 100
 
 

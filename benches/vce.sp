@@ -46,7 +46,8 @@ foreach r 0 1
   let qt2 = v(xcore.xbias.aref)-v(xcore.xbias.et2)
   let qt3a = v(xcore.xbias.aref)-v(xcore.xbias.et3a)
   let qt3b = v(xcore.xbias.aref)-v(xcore.xbias.et3b)
-  let qp = v(xcore.xbias.brep)-v(xcore.xbias.erep)
+  let qp = v(xcore.xbias.crep)-v(xcore.xbias.erep)
+  let qrc = v(xcore.xbias.brep)-v(xcore.xbias.crep)
   let qal = v(xcore.xbias.o1a)-v(xcore.xbias.el)
   let qbl = v(xcore.xbias.o1b)-v(xcore.xbias.el)
   let qah = v(xcore.xbias.o1a)-v(xcore.xbias.eh)
@@ -55,7 +56,7 @@ foreach r 0 1
   let qc2 = v(vcc)-v(xcore.xbias.e2)
   let qlo = v(vblo)-v(xcore.xbias.elo)
 
-  wrdata vce_range$r q1 q2 q3 q4 q5 q6 q7 qr1 qr2 qf1 qf2 qf3 qf4 qf5 qf6 qt0 qt1 qt2 qt3a qt3b qp qal qbl qah qbh qc1 qc2 qlo
+  wrdata vce_range$r q1 q2 q3 q4 q5 q6 q7 qr1 qr2 qf1 qf2 qf3 qf4 qf5 qf6 qt0 qt1 qt2 qt3a qt3b qp qrc qal qbl qah qbh qc1 qc2 qlo
 end
 .endc
 .end

@@ -43,16 +43,23 @@ xrref vcc aref gnd rppd w=2u l=12.8u $ 1.7 kohm, 0.25 V at code 6
 
 * replica of q1, a tenth of its area
 * vbr is joined to vb one level up. It stays a pin so the loop can be broken there for its gain.
-xqp1 brep bp erep gnd npn13G2 Nx=1
-xqp2 brep bp erep gnd npn13G2 Nx=1
-xqp3 brep bp erep gnd npn13G2 Nx=1
-xqp4 brep bp erep gnd npn13G2 Nx=1
+xqp1 crep bp erep gnd npn13G2 Nx=1
+xqp2 crep bp erep gnd npn13G2 Nx=1
+xqp3 crep bp erep gnd npn13G2 Nx=1
+xqp4 crep bp erep gnd npn13G2 Nx=1
+* replica cascode
+* It holds the replica at the collector-emitter voltage of Q1 under its own cascode, so that
+* avalanche at a high supply moves both base currents alike. Its base copies Q2's base feed.
+xqrc brep b2r crep gnd npn13G2 Nx=2 $ the density of q2
+xrb2r vcc b2r gnd rppd w=1u l=61u $ 16 kohm, 10 x the q2 base feed
+xcb2r b2r gnd cap_cmim w=26u l=26u $ 1 pF
+
 xrnf vbr bp gnd rppd w=0.5u l=153.5u $ 10 x r_f, so both base drops follow beta
 xcnf vbr bp cap_cmim w=18u l=18u $ 0.5 pF bypasses the feed inside the loop, whose pole with the replica's miller capacitance sat near 16 MHz
 xrne erep gnd gnd rsil w=10u l=10u $ 8 ohm, 10 x the 0.8 ohm dc loss of ls
 xrp1 vcc brep1 gnd rppd w=2u l=2.2u $ hl tap, 3/8 of the string
 xrp2 brep1 brep gnd rppd w=2u l=3.8u
-xmp2 brep1 rangeb brep vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=5.1p ps=17.36u pd=26.04u $ shorts the lower string in hl, so the replica stays out of saturation at 1.4 V
+xmp2 brep1 rangeb brep vcc sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=5.1p ps=17.36u pd=26.04u $ shorts the lower string in hl, so the replica cascode stays out of saturation at 1.4 V
 
 * range select
 xmip rangeb range vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

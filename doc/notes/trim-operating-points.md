@@ -7,3 +7,5 @@ Cause: the first Newton run of a cold operating point places every HBT at its cr
 Fix: the trim deck sets `.option noopiter`, so every operating point starts with dynamic gmin stepping. Over 402 runs of the bench script on the schematic without the node shunt (100 samples at each of the four corners and two nominal runs, 14,472 operating points), no run failed and no point needed more than dynamic gmin stepping. The failure pattern of the bench is unchanged.
 
 On the extracted core the warning is rarer but not gone: 1 of 30 samples at tt (a Q1 unit, HL code 8), none at ss_cold and ff_cold, and 2 of 30 at ss_hot, both at the two dummy HBTs whose four terminals all sit on gnd (`signoff sim signoff/rxfe.toml trim --corner CORNER -j 2`). With the dummy collectors on vcc, the ten ss_hot points that had failed all converged. Dynamic gmin stepping with a factor of 5 in place of 10 converged at all eleven known points, but took three times as long.
+
+Adopted: the trim deck now also sets `gminfactor=5`. With the replica cascode added, the extracted core failed 5 of 30 samples at ss_hot with a singular matrix at a row dummy, and with the smaller gmin steps all 30 converged (`signoff sim signoff/rxfe.toml trim --corner ss_hot -j 6`, 44 s on 6 cores).
