@@ -44,6 +44,9 @@ HEAVY = {"vcclna", "lna_out", "emit"}
 SUPPLY = {"gnd", "vcc"}
 NAMED = ("xbias.",)  # inner nets that get a text label of their own
 RF = {"rfin", "lgin", "base", "emit", "lna_out"}
+# The replica's base: charge that a supply edge couples into it moves the replica alone, and the
+# loop then sets Q1 wrong until the 80 kohm feed recovers, so it keeps the rf spacing.
+QUIET = {"bp"}
 # widths from the 2 mA/um of Metal2 to Metal5 and the 0.4 mA of a via in the kit's technology LEF
 HEAVY_WIDTH = 5.0  # 10 mA
 SUPPLY_WIDTH = 2.0
@@ -801,7 +804,7 @@ def route(cell, layout, placed, ports, heavy):
         tracks, edge, previous = {}, start, None
         for net in order:
             if previous:
-                edge += side * (RF_SPACE if net in RF or previous in RF else SPACE)
+                edge += side * (RF_SPACE if {net, previous} & (RF | QUIET) else SPACE)
             far = edge + side * width_of(net)
             tracks[net] = (min(edge, far), max(edge, far))
             edge, previous = far, net
@@ -835,10 +838,13 @@ def route(cell, layout, placed, ports, heavy):
     left = min(part.left for sequence in placed for part in sequence)
     need = [net for net, found in where.items() if len(found) > 1 or net in ports]
     need.sort(key=lambda net: (net not in RF, net not in heavy, net not in ports, net))
-    trunks, x = {}, left - 2.0
+    trunks, x, previous = {}, left - 2.0, None
     for net in need:
+        if previous is not None:
+            x -= RF_SPACE if {net, previous} & QUIET else SPACE
         trunks[net] = (x - width_of(net, True), x)
-        x -= width_of(net, True) + SPACE
+        x -= width_of(net, True)
+        previous = net
 
     wires, labelled = [], set()
     for sequence in rows:

@@ -10,3 +10,5 @@ The new supply_step bench (both supplies 1.4 to 1.6 V and back in 1 ns, RF and L
 The vb load is also fed through a 2.5 kohm and 20 pF low-pass, and the LNA tank capacitor returns to vcclna, so a supply edge does not charge it. The Miller capacitor is now 5 pF.
 
 Result on the schematic (`signoff sim benches/records.toml supply_step bias_loop --schematic` at each corner and crossing): peak 12.8% to 19.5% and settling 110 to 154 ns at the four corners, 15% to 22.7% and at most 146 ns at the crossings, phase margin 82.6 degrees or more.
+
+On the extracted core the LP settling grew again to 186 to 217 ns at tt and ss_cold, with a dip of 5% near 130 ns that the schematic did not show. Removing the wiring capacitance of one net at a time from the extracted netlist (`signoff sim signoff/rxfe.toml supply_step --corner tt`, then ngspice on edited copies) put it on 26 fF between bp, the replica's base, and b2r, the replica cascode's base, which follows vcc. A supply edge coupled into bp moves the replica alone, and the loop sets Q1 wrong until the 80 kohm feed recovers. The drawing script now keeps 2 um beside every track and trunk of bp, which brought the coupling to 8 fF and the settling to at most 157 ns at the four corners and 198 ns at the ff with wcs passives crossing (extracted core).
