@@ -12,32 +12,38 @@ nisrxfrontend is the 5.8 GHz ISM receiver front end of an industrial wireless se
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no extracted layout), from the CI run `signoff run signoff/rxfe.toml` of 2026-12-23. Corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_cold (1.6 V, -40 C), and the stress row runs at 1.6 V at each of them.
+Every figure below comes from the fresh-clone run of `.ci/run` of 2026-12-24 (`signoff run signoff/rxfe.toml` and `signoff run signoff/rxfe_core.toml`). The LNA core (rxfe_lna_core) is the extracted layout with its wiring capacitance, and the mixer, the LO buffer and the coils are schematics with estimated wire loads. Corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_cold (1.6 V, -40 C), and the stress row runs at 1.6 V at each of them. The trim rows with mismatch run 30 fixed-seed samples at each corner.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| conversion gain, LP, 644 MHz into 1 kΩ ∥ 0.3 pF | ≥ 14 dB | 18.64 dB | 14.12 dB | ss_hot |
-| LNA S11, 5.725 to 5.875 GHz, LP | ≤ -8 dB | -14.77 dB | -10.77 dB | ss_hot |
-| LNA S11, 5.725 to 5.875 GHz, HL | ≤ -8 dB | -14.07 dB | -9.52 dB | ff_cold |
-| LNA noise figure at 5.8 GHz, LP (290 K source) | ≤ 3.0 dB (2.2 dB stretch at tt) | 1.73 dB | 2.67 dB | ss_hot |
-| LNA IIP3, HL, tones at 5.750 and 5.850 GHz | ≥ -8 dBm (-3 dBm stretch) | -0.66 dBm | -3.36 dBm | ss_cold |
-| least mu from 0.1 to 20 GHz, LP and HL | > 1 | 1.028 | 1.021 | ff_cold |
-| LNA current error after trim, LP | ≤ 6 % | 0.50 % | 3.73 % | ff_cold |
-| LNA current error after trim, HL | ≤ 6 % | 1.40 % | 2.83 % | ss_hot |
-| error after trim, 30 mismatch samples, LP and HL | ≤ 6 % | | 1.78 % | tt |
-| margin of the untrimmed current inside the trim span | ≥ 0 % | 21.2 % | 17.3 % | tt, mismatch |
-| untrimmed error at code 6 (reported) | 6 % stretch | 2.77 % | 8.98 % | tt, mismatch |
-| largest HBT collector-emitter voltage, -25 dBm two-tone, 1.6 V | ≤ 1.6 V | 1.44 V | 1.49 V | ss_cold |
-| phase margin of the bias loop | ≥ 45 deg | 69.0 deg | 54.6 deg | ff_cold |
-| total power, LP, tt and 1.5 V | ≤ 12 mW | 10.22 mW | | |
-| total power, HL, tt and 1.5 V | ≤ 25 mW | 18.53 mW | | |
+| conversion gain, LP, 644 MHz into 1 kΩ ∥ 0.3 pF | ≥ 14 dB | 24.93 dB | 19.88 dB | ss_hot |
+| conversion gain at 5742 and 5850 MHz, LP (own row) | ≥ 14 dB | 24.66 dB | 19.75 dB | ss_hot, 5850 MHz |
+| LNA S11, 5.725 to 5.875 GHz, LP | ≤ -8 dB | -14.32 dB | -12.31 dB | ss_hot |
+| LNA S11, 5.725 to 5.875 GHz, HL | ≤ -8 dB | -20.33 dB | -14.55 dB | ff_cold |
+| LNA noise figure at 5.8 GHz, LP (290 K source) | ≤ 3.0 dB (2.2 dB stretch at tt) | 1.50 dB | 2.36 dB | ss_hot |
+| LNA IIP3, HL, tones at 5.750 and 5.850 GHz | ≥ -8 dBm (-3 dBm stretch) | 6.96 dBm | 3.11 dBm | ss_cold |
+| least mu from 0.1 to 20 GHz, LP | > 1 | 1.029 | 1.022 | ff_cold |
+| least mu from 0.1 to 20 GHz, HL | > 1 | 1.027 | 1.020 | ff_cold |
+| LNA current error after trim, LP | ≤ 6 % | 0.67 % | 1.01 % | ss_hot |
+| LNA current error after trim, HL | ≤ 6 % | 0.37 % | 3.10 % | ss_hot |
+| error after trim, 30 mismatch samples, LP | ≤ 6 % | | 3.29 % | ff_cold, sample 16 |
+| error after trim, 30 mismatch samples, HL | ≤ 6 % | | 3.60 % | ss_hot, sample 4 |
+| margin of the untrimmed current inside the trim span | ≥ 0 % | 21.5 % | 7.4 % | ff_cold, sample 26 |
+| untrimmed error at code 6, reported | 6 % stretch | 3.50 % | 13.6 % (missed) | ff_cold, sample 26 |
+| largest HBT collector-emitter voltage, -25 dBm two-tone, 1.6 V | ≤ 1.6 V | 1.46 V | 1.52 V | ff_cold |
+| phase margin of the bias loop | ≥ 45 deg | 84.4 deg | 80.2 deg | ff_cold |
+| LNA current peak through a 0.2 V supply step in 1 ns (own row) | ≤ 25 % | 11.1 % | 13.8 % | ss_cold |
+| settling within 2 % after that step (own row) | ≤ 200 ns | 117 ns | 157 ns | ff_cold |
+| total power, LP, tt and 1.5 V | ≤ 12 mW | 11.18 mW | | |
+| total power, HL, tt and 1.5 V | ≤ 25 mW | 21.66 mW | | |
 | control logic outputs unknown after reset | 0 | 0 | | |
+| LNA noise figure, LP, on the extracted core alone (rxfe_core) | ≤ 3.0 dB | 1.50 dB | 2.36 dB | ss_hot |
 
-The sign-off part of that CI run took 73 s with eight runs in parallel, and the tests took 17 s. Rows and parts not built yet, with the two stretch rows that are missed, are listed in `signoff/pending`, which CI prints.
+The drawn core passes the kit's DRC and LVS, measures 545 x 368 µm and carries 2220 fF of extracted wiring capacitance. Both planted faults are caught: the shorted replica feed by itrim_hl, and the open cascode collector via by LVS. The whole `.ci/run` took 5 min 33 s on 8 cores (the tests 22 s, the sign-off of rxfe.toml 270 s of simulation). Rows and parts not built yet, and the stretch row that is missed, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command installed on the design machines. It judges every row against the specification's limits, and only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog, GNU make, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
+The project needs `signoff`, the sign-off command installed on the design machines. It judges every row against the specification's limits, and only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog, GNU make, Python 3 with the packages of requirements.txt (klayout among them, for the layout scripts) and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
 
 On a fresh machine two commands do all the set-up:
 
