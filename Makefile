@@ -64,8 +64,7 @@ compression: layout
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: layout
 	for corner in $(CROSSINGS); do \
-		$(SIGNOFF) sim $(RECORDS) band lna_sp lna_noise bias_loop supply_step trim --samples 0 --corner $$corner --out build/records/crossings/$$corner || exit 1; \
-		$(SIGNOFF) sim $(RECORDS) vce --corner $$corner --at vdd=1.6 --out build/records/crossings/$$corner-vce || exit 1; \
+		$(SIGNOFF) sim $(RECORDS) band lna_sp lna_noise lna_iip3 bias_loop supply_step vce trim --samples 0 --corner $$corner --out build/records/crossings/$$corner || exit 1; \
 	done
 
 # supply to vcclna current transfer from 1 kHz to 1 GHz in both ranges

@@ -41,6 +41,32 @@ Every figure below comes from the fresh-clone run of `.ci/run` of 2026-12-24 (`s
 
 The drawn core passes the kit's DRC and LVS, measures 545 x 368 µm and carries 2220 fF of extracted wiring capacitance. Both planted faults are caught: the shorted replica feed by itrim_hl, and the open cascode collector via by LVS. The whole `.ci/run` took 5 min 33 s on 8 cores (the tests 22 s, the sign-off of rxfe.toml 270 s of simulation). Rows and parts not built yet, and the stretch row that is missed, are listed in `signoff/pending`, which CI prints.
 
+## Records
+
+These runs are outside CI and were made once on 2026-12-24 on the design of the CI run above, with the extracted core.
+
+Compression at tt (`make compression`): the input 1 dB compression point is -32.9 dBm in LP (24.9 dB small-signal conversion gain) and -19.2 dBm in HL (13.2 dB), so HL lies 13.7 dB above LP.
+
+Production trim over 300 fixed-seed samples at tt (`make trim-mc`): 299 samples converged and sample 277 stopped on a singular matrix, so the worst values were read from the 299 run logs. The worst error after trim is 1.89% in LP (sample 167) and 1.87% in HL (sample 108), the least span margin 4.1% (sample 239), and the untrimmed error at code 6 reaches 17.6% (sample 239), above 6% in 124 samples.
+
+Held codes over temperature at tt (`make temp-sweep`): the codes found at 27 C and 1.5 V are 7 in both ranges, and the LNA current stays between 3.019 and 3.028 mA in LP and between 7.970 and 7.982 mA in HL from -40 to 85 C, at most 0.93% from its target.
+
+Supply to LNA current at tt (`make supply-transfer`): 0.10 mA/V in LP and 0.31 mA/V in HL at 1 kHz, 0.91 and 1.41 mA/V at 10 MHz, and 1.86 and 1.93 mA/V at 1 GHz, where the wiring capacitance of the core dominates.
+
+Operating point at tt (`make operating-point`): Q1's emitter current is 2.93 mA in LP and 7.74 mA in HL. The LO buffer's tail splits 50.2% to Q6 when quiescent and swings from 0.2% to 99.6% over an LO period with -5 dBm available.
+
+Crossings (`make crossings`, every block's shortest bench at each crossing, extracted core). Every row holds at every crossing.
+
+| Crossing | Process, passives | Supply, temperature | Gain, worst edge | S11 LP / HL | NF | IIP3 HL | VCE max | PM | Step peak / settle | Trim error LP / HL |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | ff, bcs | 1.4 V, 85 C | 19.71 dB | -12.6 / -22.1 dB | 1.86 dB | 7.7 dBm | 1.39 V | 82.2 deg | 9.5% / 110 ns | 0.06 / 1.66% |
+| ss_bcs_cold | ss HBT, bcs | 1.4 V, -40 C | 26.40 dB | -15.6 / -20.6 dB | 1.06 dB | 3.4 dBm | 1.50 V | 83.2 deg | 19.1% / 126 ns | 2.43 / 1.04% |
+| ss_bcs_hot | ss HBT, bcs | 1.4 V, 85 C | 18.29 dB | -12.6 / -20.6 dB | 2.25 dB | 4.2 dBm | 1.42 V | 98.3 deg | 9.2% / 38 ns | 2.12 / 1.73% |
+| ff_wcs_cold | ff HBT, wcs | 1.6 V, -40 C | 30.97 dB | -16.7 / -15.7 dB | 0.87 dB | 5.8 dBm | 1.57 V | 81.0 deg | 13.8% / 198 ns | 0.26 / 0.16% |
+| ff_hot_high | ff, bcs | 1.6 V, 85 C | 20.18 dB | -12.7 / -21.7 dB | 1.84 dB | 9.7 dBm | 1.39 V | 82.1 deg | 9.4% / 110 ns | 1.52 / 0.08% |
+
+The thinnest margins are the settling after a supply step at ff_wcs_cold (198 ns against 200 ns) and the largest collector-emitter voltage there (1.57 V against 1.6 V, in the LO buffer). The untrimmed error at code 6 reads 6.07% with ss HBTs and bcs passives, a stretch figure that gates nothing.
+
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on the design machines. It judges every row against the specification's limits, and only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog, GNU make, Python 3 with the packages of requirements.txt (klayout among them, for the layout scripts) and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
