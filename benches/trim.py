@@ -48,8 +48,8 @@ vfeed feedmid feedbottom 0
 
 * The first newton run of a cold op starts every hbt at its critical voltage, where self-heating
 * turns into a NaN and a singular matrix can follow. Gmin stepping from the start skips that run,
-* and steps of 5 in place of 10 carry the shorted row dummies of the extracted core through.
-.option noopiter gminfactor=5
+* and steps of 4 in place of 10 carry the shorted row dummies of the extracted core through.
+.option noopiter gminfactor=4
 """
 
 

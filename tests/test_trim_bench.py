@@ -132,7 +132,7 @@ def test_deck_reads_ports_and_a_copy_of_the_base_feed(tmp_path):
         assert "@" not in control and "xcore." not in deck
 
         # every operating point starts with gmin stepping
-        assert ".option noopiter gminfactor=5" in lines
+        assert ".option noopiter gminfactor=4" in lines
 
 
 @pytest.mark.parametrize("mode, message", [

@@ -8,6 +8,6 @@ Fix: the trim deck sets `.option noopiter`, so every operating point starts with
 
 On the extracted core the warning is rarer but not gone: 1 of 30 samples at tt (a Q1 unit, HL code 8), none at ss_cold and ff_cold, and 2 of 30 at ss_hot, both at the two dummy HBTs whose four terminals all sit on gnd (`signoff sim signoff/rxfe.toml trim --corner CORNER -j 2`). With the dummy collectors on vcc, the ten ss_hot points that had failed all converged. Dynamic gmin stepping with a factor of 5 in place of 10 converged at all eleven known points, but took three times as long.
 
-Adopted: the trim deck now also sets `gminfactor=5`. With the replica cascode added, the extracted core failed 5 of 30 samples at ss_hot with a singular matrix at a row dummy, and with the smaller gmin steps all 30 converged (`signoff sim signoff/rxfe.toml trim --corner ss_hot -j 6`, 44 s on 6 cores).
+Adopted: the trim deck now also sets a gmin step factor (first 5, then 4, below). With the replica cascode added, the extracted core failed 5 of 30 samples at ss_hot with a singular matrix at a row dummy, and with the smaller gmin steps all 30 converged (`signoff sim signoff/rxfe.toml trim --corner ss_hot -j 6`, 44 s on 6 cores).
 
-The 300-sample record (`make trim-mc`, extracted core, tt) converged at 299 samples. Sample 277 stopped on a singular matrix at an internal collector node of the error amplifier's qc1 during the production sweep, so signoff wrote no sample rows and the worst sample was read from the 299 run logs. This stays open: the 120 runs of CI converge, but one in 300 does not.
+The 300-sample record (`make trim-mc`, extracted core, tt) then converged at 299 samples. Sample 277 stopped on a singular matrix at an internal collector node of the error amplifier's qc1 during the production sweep. Rerun alone, it converged with gmin steps of 4, and so did the whole 300-sample record (`make trim-mc`, 5 min on 8 cores). The deck now uses steps of 4.
