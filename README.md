@@ -39,7 +39,7 @@ Every figure below comes from the fresh-clone run of `.ci/run` of 2026-12-24 (`s
 | control logic outputs unknown after reset | 0 | 0 | | |
 | LNA noise figure, LP, on the extracted core alone (rxfe_core) | ≤ 3.0 dB | 1.50 dB | 2.36 dB | ss_hot |
 
-The drawn core passes the kit's DRC and LVS, measures 545 x 368 µm and carries 2220 fF of extracted wiring capacitance. Both planted faults are caught: the shorted replica feed by itrim_hl, and the open cascode collector via by LVS. The whole `.ci/run` took 5 min 33 s on 8 cores (the tests 22 s, the sign-off of rxfe.toml 270 s of simulation). Rows and parts not built yet, and the stretch row that is missed, are listed in `signoff/pending`, which CI prints.
+The drawn core passes the kit's DRC and LVS, measures 545 x 368 µm and carries 2220 fF of extracted wiring capacitance. Both planted faults are caught: the shorted replica feed by itrim_hl, and the open cascode collector via by LVS. The whole `.ci/run` took 5 min 6 s on 8 cores (the tests 21 s, the specification rows of rxfe.toml 241 s, its planted fault 20 s). Rows and parts not built yet, and the stretch row that is missed, are listed in `signoff/pending`, which CI prints.
 
 ## Records
 
