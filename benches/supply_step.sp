@@ -4,20 +4,9 @@ supply_step lna supply current through a 0.2 V step of both supplies, rf and lo 
 .param vdd=1.5 rng=0 code=6
 
 * Both supplies step 1.4 to 1.6 V at 50 ns and back at 500 ns, each edge in 1 ns.
-* The logic inputs sit on vcc as rxfe_ctrl would drive them.
 vcc vcc 0 pwl(0 1.4 50n 1.4 51n 1.6 500n 1.6 501n 1.4)
 vlna vcclna 0 pwl(0 1.4 50n 1.4 51n 1.6 500n 1.6 501n 1.4)
-brange range 0 v={rng}*v(vcc)
-btrim3 trim3 0 v={floor(code/8)}*v(vcc)
-btrim2 trim2 0 v={floor(code/4)-2*floor(code/8)}*v(vcc)
-btrim1 trim1 0 v={floor(code/2)-2*floor(code/4)}*v(vcc)
-btrim0 trim0 0 v={code-2*floor(code/2)}*v(vcc)
-
-* reference current through a pmos mirror on its own steady supply at the corner voltage
-vref vref 0 {vdd}
-iset pref 0 50u
-xmref1 pref pref vref vref sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmref2 iref pref vref vref sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.include supply_follow.inc
 
 xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
 rrf rfin 0 50

@@ -3,18 +3,10 @@ supply_transfer lna supply current per volt on both supplies from 1 kHz to 1 GHz
 .include ../ip/rxfe_top.spice
 .param vdd=1.5 rng=0 code=6
 
-* both supplies carry the same 1 V ac, logic pins follow vcc, the reference has its own supply
+* both supplies carry the same 1 V ac
 vcc vcc 0 dc {vdd} ac 1
 vlna vcclna 0 dc {vdd} ac 1
-brange range 0 v={rng}*v(vcc)
-btrim3 trim3 0 v={floor(code/8)}*v(vcc)
-btrim2 trim2 0 v={floor(code/4)-2*floor(code/8)}*v(vcc)
-btrim1 trim1 0 v={floor(code/2)-2*floor(code/4)}*v(vcc)
-btrim0 trim0 0 v={code-2*floor(code/2)}*v(vcc)
-vref vref 0 {vdd}
-iset pref 0 50u
-xmref1 pref pref vref vref sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmref2 iref pref vref vref sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.include supply_follow.inc
 
 xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
 rrf rfin 0 50
