@@ -8,7 +8,7 @@ CROSSINGS := ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_hot_high
 GDS := build/gds/rxfe_lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: deps test chain density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point clean
+.PHONY: deps test chain density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -74,6 +74,45 @@ supply-transfer: layout
 # q1 current and the split of the lo buffer tail
 operating-point: layout
 	$(SIGNOFF) sim $(RECORDS) operating_point --corner tt --out build/records/operating-point
+
+# model parameters of the typical corner, kept for the control logic's testbench
+model-params: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/records/model
+	cp build/records/model/spec/model/tt/model_params.txt model/params_tt.txt
+
+# compression and intercept of the model over every range and code at typical
+model-compression:
+	mkdir -p build/records
+	iverilog -g2012 -o build/records/model_compression.vvp model/rxfe_model.sv benches/model_compression.sv
+	vvp -n build/records/model_compression.vvp +model_params=model/params_tt.txt > build/records/model-compression.txt
+	cat build/records/model-compression.txt
+
+# production trim over 100000 model samples, the dac spread fitted to 30 mismatch samples of the trim bench
+model-trim: layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 --out build/records/model-trim
+	$(PYTHON) scripts/model_trim.py build/records/model-trim/spec/trim > build/records/model-trim/spread.txt
+	iverilog -g2012 -o build/records/model_trim.vvp model/rxfe_model.sv benches/model_trim.sv
+	vvp -n build/records/model_trim.vvp +model_params=model/params_tt.txt +samples=100000 +seed=1 \
+		$$(tail -n 1 build/records/model-trim/spread.txt) > build/records/model-trim.txt
+	cat build/records/model-trim.txt
+
+# control logic through the stock OpenROAD flow, into build/ctrl_flow
+flow:
+	bash benches/ctrl_flow.sh
+
+# mixer noise figure estimate from .noise with the switch pair frozen, both ranges at typical
+mixer-noise: layout
+	$(SIGNOFF) sim $(RECORDS) mixer_noise --corner tt --at rng=0,1 --out build/records/mixer-noise
+
+# lp conversion gain at both band edges and the centre at -40, 27 and 85 C, into doc/gain_band_temp.png
+gain-plot: deps layout
+	$(SIGNOFF) sim $(CONFIG) band --corner tt --at fif=638meg,644meg,650meg --at temp=-40,27,85 --out build/records/gain-plot
+	$(PYTHON) scripts/plot_gain.py build/records/gain-plot/spec/values.csv doc/gain_band_temp.png --run "make gain-plot"
+
+# wall time of each bench in the last signoff run of both configurations
+bench-times:
+	$(PYTHON) scripts/bench_times.py build/signoff/rxfe/spec
+	$(PYTHON) scripts/bench_times.py build/signoff/rxfe_core/spec
 
 clean:
 	rm -rf build

@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model_params as mp  # noqa: E402
+
+MODEL = ROOT / "model" / "rxfe_model.sv"
+EVAL = ROOT / "benches" / "model_eval.sv"
+COIL = ROOT / "ip" / "rxfe_coil.spice"
+TOP = ROOT / "ip" / "rxfe_top.spice"
+SOURCES = ROOT / "benches" / "sources.inc"
+FRONTEND = ROOT / "benches" / "frontend.inc"
+
+CODE_REF = 6
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.5
+TARGETS_MA = {"lp": 3.0, "hl": 8.0}
+RANGE_PIN = {"lp": 0, "hl": 1}
+F_RF = 5796e6
+F_LO = 5152e6
+F_IF = 644e6
+RF_DBM = -40.0
+SOURCE_OHM = 50.0
+
+# lna two-tone level, emf amplitude of each tone (-36 dBm available)
+TONE_V = 0.010
+TONES = (5.75e9, 5.85e9)
+INTERCEPT_CODES = (0, CODE_REF, 15)
+
+# mixer drive at its rf port: near the chain's level at -40 dBm, and in compression
+MIXER_LEVELS_V = (0.010, 0.060)
+
+FAILURE = re.compile(r"\berror\b|abort|(?<!stepping )failed|singular|timestep too small|"
+                     r"iteration limit|no convergence|no such|not found|undefined|unknown|cannot|can't", re.IGNORECASE)
+
+SUPPLIES = f"""\
+.include "{SOURCES}"
+"""
+
+# the core, with its vcc pin measured apart from the mixer and lo buffer
+CORE = """\
+xcore vcclna vcccore 0 rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vb vblo bp rxfe_lna_core
+vcore vcc vcccore 0
+"""
+
+IF_BIN = """\
+bdftc dftc 0 v=(v(ifp)-v(ifn))*cos(2*pi*{fif}*time)
+bdfts dfts 0 v=(v(ifp)-v(ifn))*sin(2*pi*{fif}*time)
+.meas tran ifc integ v(dftc) from={start} to={stop}
+.meas tran ifs integ v(dfts) from={start} to={stop}
+.meas tran if_amp param='2/({stop}-{start})*sqrt(ifc*ifc+ifs*ifs)'
+.meas tran ivcc avg i(vcc) from={start} to={stop}
+"""
+
+# the if tank and the switch bases settle within about 15 if periods
+IF_WINDOW = (16 / F_IF, 24 / F_IF)
+TRAN = ".tran 2p 37.5n 0 2p"
+
+
+def fail(message):
+    raise RuntimeError(message)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"not set: {', '.join(missing)}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist, MODEL, EVAL, COIL, TOP, SOURCES, FRONTEND):
+        if not path.is_file():
+            fail(f"file not found: {path}")
+    text = netlist.read_text().lower()
+    for cell in ("rxfe_lna_core", "rxfe_mixer", "rxfe_lobuf"):
+        if f".subckt {cell}" not in text:
+            fail(f"{netlist} holds no {cell}")
+    vdd = mp.number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    temp = mp.number(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+    return folder, header, netlist, vdd, temp
+
+
+def deck(name, header, netlist, vdd, body, control=""):
+    lines = [f"model {name}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{COIL}"',
+             f'.include "{TOP}"', f".param vdd={vdd:g} rng=0 code={CODE_REF}", "", body]
+    if control:
+        lines += [".control", "set num_threads=1", control, ".endc"]
+    else:
+        lines += [".options num_threads=1"]
+    return "\n".join(lines + [".end", ""])
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    ngspice = shutil.which("ngspice") or fail("ngspice not found")
+    try:
+        result = subprocess.run([ngspice, "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        fail(f"ngspice timed out on {path}")
+    output = result.stdout + result.stderr
+    log = folder / f"{name}.log"
+    log.write_text(output)
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}, see {log}")
+    for line in output.splitlines():
+        if FAILURE.search(line):
+            fail(f"ngspice reported '{line.strip()}', see {log}")
+    return output, log
+
+
+# lna: operating point, gain into the mixer and noise at every code of both ranges
+def lna_sweep(folder, header, netlist, vdd):
+    body = "\n".join([
+        SUPPLIES, CORE, f'.include "{FRONTEND}"',
+        "* 1 v emf from a noiseless 50 ohm source, lo quiescent",
+        "vsrc rfsrc 0 dc 0 ac 1",
+        "rsrc rfsrc rfin 50 noisy=0",
+        "rlo loin 0 50",
+        ".option noopiter gminfactor=4",
+    ])
+    control = []
+    for name in mp.RANGES:
+        for code in mp.CODES:
+            control += [
+                f"alterparam rng={RANGE_PIN[name]}",
+                f"alterparam code={code}",
+                "reset",
+                "destroy all",
+                "op",
+                "let ilna = -i(vlna)",
+                "let icore = i(vcore)",
+                f'echo "lna_op {name} {code} $&ilna $&icore $&v(vb) $&v(vblo)"',
+                f"ac lin 1 {F_RF:g} {F_RF:g}",
+                "let gain = mag(v(lna_out))/0.5",
+                f'echo "lna_ac {name} {code} $&gain"',
+                f"noise v(lna_out) vsrc lin 1 {F_RF:g} {F_RF:g}",
+                "setplot noise1",
+                "let inoise = inoise_spectrum",
+                f'echo "lna_noise {name} {code} $&inoise"',
+                "",
+            ]
+    # the production trim's currents at its own temperature and supply, after the corner's points
+    for name in mp.RANGES:
+        for code in mp.CODES:
+            control += [
+                f"alterparam vdd={TRIM_VDD:g}",
+                f"alterparam rng={RANGE_PIN[name]}",
+                f"alterparam code={code}",
+                "reset",
+                f"option temp={TRIM_TEMP:g}",
+                "destroy all",
+                "op",
+                "let ilna = -i(vlna)",
+                f'echo "trim_op {name} {code} $&ilna"',
+            ]
+    output, log = simulate(folder, "lna_sweep", deck("lna_sweep", header, netlist, vdd, body, "\n".join(control)))
+
+    columns = {"lna_op": ("i_lna", "i_core", "vb", "vblo"), "lna_ac": ("gain",), "lna_noise": ("inoise",),
+               "trim_op": ("i_trim",)}
+    points = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in columns:
+            continue
+        names = columns[fields[0]]
+        if len(fields) != 3 + len(names) or fields[1] not in mp.RANGES or not fields[2].isdigit():
+            fail(f"garbled line '{line}' in {log}")
+        point = points.setdefault((fields[1], int(fields[2])), {})
+        for column, text in zip(names, fields[3:]):
+            if column in point:
+                fail(f"{column} printed twice for {fields[1]} {fields[2]} in {log}")
+            point[column] = mp.number(text, log)
+    wanted = {(name, code) for name in mp.RANGES for code in mp.CODES}
+    complete = {key for key, point in points.items() if len(point) == 7}
+    if complete != wanted or set(points) != wanted:
+        fail(f"points missing from {log}: {sorted(wanted - complete)}")
+    for key, point in points.items():
+        if not (0.3e-3 < point["i_lna"] < 30e-3 and 0.3e-3 < point["i_trim"] < 30e-3 and 0 < point["i_core"] < 10e-3 and point["gain"] > 0
+                and point["inoise"] > 0):
+            fail(f"implausible lna point {key}: {point}, see {log}")
+    return points
+
+
+# lna: two-tone intercept with the mixer as its load
+def lna_intercept(folder, header, netlist, vdd, name, code):
+    f1, f2 = TONES
+    bins = []
+    for label, frequency in (("c1", f1), ("c2", f2), ("cl", 2 * f1 - f2), ("ch", 2 * f2 - f1)):
+        bins += [f"b{label}c {label}c 0 v=v(lna_out)*cos(2*pi*{frequency:g}*time)",
+                 f"b{label}s {label}s 0 v=v(lna_out)*sin(2*pi*{frequency:g}*time)",
+                 f".meas tran {label}c integ v({label}c) from=5n to=25n",
+                 f".meas tran {label}s integ v({label}s) from=5n to=25n"]
+    body = "\n".join([
+        SUPPLIES, CORE, f'.include "{FRONTEND}"',
+        f"vtone1 rfsrc mid dc 0 sin(0 {TONE_V:g} {f1:g})",
+        f"vtone2 mid 0 dc 0 sin(0 {TONE_V:g} {f2:g})",
+        "rsrc rfsrc rfin 50",
+        "rlo loin 0 50",
+        *bins,
+        ".tran 2p 25n 0 2p",
+    ])
+    text = deck(f"lna_iip3_{name}_{code}", header, netlist, vdd, body)
+    text = text.replace(f"rng=0 code={CODE_REF}", f"rng={RANGE_PIN[name]} code={code}")
+    output, log = simulate(folder, f"lna_iip3_{name}_{code}", text)
+    found = mp.figures(output, [f"{label}{part}" for label in ("c1", "c2", "cl", "ch") for part in "cs"], log)
+    amplitude = {label: math.hypot(found[f"{label}c"], found[f"{label}s"]) for label in ("c1", "c2", "cl", "ch")}
+    pin = 10 * math.log10(TONE_V ** 2 / (8 * SOURCE_OHM) / 1e-3)
+    return min(mp.iip3_dbm(pin, amplitude["c1"], amplitude["cl"]), mp.iip3_dbm(pin, amplitude["c2"], amplitude["ch"]))
+
+
+# mixer with lo buffer, driven at its rf port, bias voltages from the core's operating point
+def mixer(folder, header, netlist, vdd, name, level, point):
+    start, stop = IF_WINDOW
+    body = "\n".join([
+        "vcc vcc 0 {vdd}",
+        f"vrange range 0 {RANGE_PIN[name] * vdd:g}",
+        f"vbias vb 0 {point['vb']:.6g}",
+        f"vbiaslo vblo 0 {point['vblo']:.6g}",
+        "xmixer vcc 0 lna_out lop lon ifp ifn ifc vb range rxfe_mixer",
+        "xlobuf vcc 0 loin lop lon vblo rxfe_lobuf",
+        "xlifp ifp ifc rxfe_coil l=15n f0=644meg",
+        "xlifn ifn ifc rxfe_coil l=15n f0=644meg",
+        "rload ifp ifn 1k",
+        "cload ifp ifn 0.3p",
+        f"vrf lna_out 0 dc {{vdd}} sin({{vdd}} {level:g} {F_RF:g})",
+        f"vlo losrc 0 dc 0 sin(0 0.35566 {F_LO:g})",
+        "rlo losrc loin 50",
+        IF_BIN.format(fif=f"{F_IF:g}", start=f"{start:.6g}", stop=f"{stop:.6g}"),
+        TRAN,
+    ])
+    output, log = simulate(folder, f"mixer_{name}_{level:g}", deck(f"mixer_{name}", header, netlist, vdd, body))
+    found = mp.figures(output, ["if_amp", "ivcc"], log)
+    return found["if_amp"], -found["ivcc"] * 1e3
+
+
+# the transistor chain that the model is compared with
+def chain(folder, header, netlist, vdd, name):
+    start, stop = IF_WINDOW
+    amplitude = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (RF_DBM / 10))
+    body = "\n".join([
+        SUPPLIES,
+        "xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top",
+        "rload ifp ifn 1k",
+        "cload ifp ifn 0.3p",
+        f"vrf rfsrc 0 dc 0 sin(0 {amplitude:.6g} {F_RF:g})",
+        "rrf rfsrc rfin 50",
+        f"vlo losrc 0 dc 0 sin(0 0.35566 {F_LO:g})",
+        "rlo losrc loin 50",
+        IF_BIN.format(fif=f"{F_IF:g}", start=f"{start:.6g}", stop=f"{stop:.6g}"),
+        TRAN,
+    ])
+    text = deck(f"chain_{name}", header, netlist, vdd, body).replace(
+        f"rng=0 code={CODE_REF}", f"rng={RANGE_PIN[name]} code={CODE_REF}")
+    output, log = simulate(folder, f"chain_{name}", text)
+    found = mp.figures(output, ["if_amp"], log)
+    return 10 * math.log10(found["if_amp"] ** 2 / 2 / 1000 / 1e-3) - RF_DBM
+
+
+def run_model(folder, parameters, codes, tag):
+    for tool in ("iverilog", "vvp"):
+        shutil.which(tool) or fail(f"{tool} not found")
+    binary = folder / "model_eval.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(EVAL)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        fail(f"model did not compile: {result.stdout}{result.stderr}")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={parameters}", f"+code_lp={codes['lp']}",
+                             f"+code_hl={codes['hl']}", f"+rf_dbm={RF_DBM:g}"], capture_output=True, text=True)
+    log = folder / f"model_eval_{tag}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        fail(f"model stopped: {result.stdout}{result.stderr}")
+    names = [f"model_{name}_{figure}" for name in mp.RANGES
+             for figure in ("gain_db", "small_gain_db", "i_lna_ma", "i_total_ma", "iip3_dbm", "nf_db")]
+    return mp.figures(result.stdout, names, log)
+
+
+def main():
+    folder, header, netlist, vdd, temp = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = int(os.environ.get("MODEL_JOBS", "2"))
+
+    # block runs: the lna sweep first, because the mixer takes its bias voltages
+    points = lna_sweep(folder, header, netlist, vdd)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        intercepts = {(name, code): pool.submit(lna_intercept, folder, header, netlist, vdd, name, code)
+                      for name in mp.RANGES for code in INTERCEPT_CODES}
+        mixers = {(name, level): pool.submit(mixer, folder, header, netlist, vdd, name, level,
+                                             points[name, CODE_REF])
+                  for name in mp.RANGES for level in MIXER_LEVELS_V}
+        chains = {name: pool.submit(chain, folder, header, netlist, vdd, name) for name in mp.RANGES}
+        intercepts = {key: future.result() for key, future in intercepts.items()}
+        mixers = {key: future.result() for key, future in mixers.items()}
+        chains = {name: future.result() for name, future in chains.items()}
+
+    # parameters
+    values = {"code_ref": CODE_REF, "i_lna": {}}
+    for name in mp.RANGES:
+        currents = {code: points[name, code]["i_lna"] for code in mp.CODES}
+        gains = {code: mp.gain_db(points[name, code]["gain"], 1) for code in mp.CODES}
+        noise = {code: mp.nf_db(points[name, code]["inoise"], SOURCE_OHM) for code in mp.CODES}
+        small, large = MIXER_LEVELS_V
+        mixer_gain, mixer_vip3 = mp.compression_fit(small, mixers[name, small][0], large, mixers[name, large][0])
+        values["i_lna"][name] = currents
+        values[name] = {
+            "i_other_ma": points[name, CODE_REF]["i_core"] * 1e3 + mixers[name, small][1],
+            "lna_gain_db": gains[CODE_REF],
+            "lna_gain_slope": mp.slope(currents, gains, CODE_REF),
+            "lna_iip3_dbm": intercepts[name, CODE_REF],
+            "lna_iip3_slope": mp.slope({code: currents[code] for code in INTERCEPT_CODES},
+                                       {code: intercepts[name, code] for code in INTERCEPT_CODES}, CODE_REF),
+            "nf_db": noise[CODE_REF],
+            "nf_slope": mp.slope(currents, noise, CODE_REF),
+            "mixer_gain_db": mp.gain_db(mixer_gain, 1),
+            "mixer_vip3_v": mixer_vip3,
+        }
+        values["i_lna"][name] = {code: current * 1e3 for code, current in currents.items()}
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    parameters = folder / "model_params.txt"
+    mp.write(parameters, values, f"model parameters at corner {corner}, {temp:g} C, {vdd:g} V\n"
+             "generated by benches/model.py from the block runs of the model bench;\n"
+             "make model-params copies the file of the typical corner to model/params_tt.txt")
+
+    # the model against the chain at the reference code
+    model = run_model(folder, parameters, {name: CODE_REF for name in mp.RANGES}, "reference")
+    error, worst = mp.gain_error({name: model[f"model_{name}_gain_db"] for name in mp.RANGES}, chains)
+
+    # the model at the codes that the production trim holds
+    held = {name: mp.nearest_code({code: points[name, code]["i_trim"] * 1e3 for code in mp.CODES}, target)
+            for name, target in TARGETS_MA.items()}
+    trimmed = run_model(folder, parameters, held, "trimmed")
+
+    for name in mp.RANGES:
+        print(f"chain_{name}_gain_db = {chains[name]:.4f}")
+        for figure in ("gain_db", "i_lna_ma", "i_total_ma", "iip3_dbm", "nf_db"):
+            print(f"model_{name}_{figure} = {model[f'model_{name}_{figure}']:.4f}")
+    print(f"gain_error_db = {error:.4f}")
+    print(f"# worst range: {worst}")
+    for name in mp.RANGES:
+        print(f"trimmed_{name}_code = {held[name]}")
+        for figure in ("gain_db", "i_lna_ma", "i_total_ma", "iip3_dbm", "nf_db"):
+            print(f"trimmed_{name}_{figure} = {trimmed[f'model_{name}_{figure}']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

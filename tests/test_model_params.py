@@ -1,0 +1,113 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model_params as mp  # noqa: E402
+
+
+def test_figures_reads_plain_and_measure_lines():
+    text = "if_amp              =  8.13387e-02\nivcc                =  -5.06e-03 from=  2.48e-08 to=  3.72e-08\n"
+    assert mp.figures(text, ["if_amp", "ivcc"], "log") == {"if_amp": 8.13387e-02, "ivcc": -5.06e-03}
+
+
+@pytest.mark.parametrize("text", ["if_amp = 1\n", "if_amp = 1\nivcc = 2\nif_amp = 3\n",
+                                  "if_amp = 1\nivcc = nan\n", "if_amp = 1\nivcc = volts\n"])
+def test_figures_missing_doubled_or_garbled_fail(text):
+    with pytest.raises(ValueError):
+        mp.figures(text, ["if_amp", "ivcc"], "log")
+
+
+def test_slope_known_answer_and_sign():
+    currents = {0: 2.0, 6: 3.0, 15: 4.0}
+    rising = {code: 10 + 0.5 * 20 * math.log10(current / 3.0) for code, current in currents.items()}
+    falling = {code: 10 - 0.25 * 20 * math.log10(current / 3.0) for code, current in currents.items()}
+    assert mp.slope(currents, rising, 6) == pytest.approx(0.5, abs=1e-12)
+    assert mp.slope(currents, falling, 6) == pytest.approx(-0.25, abs=1e-12)
+
+
+def test_slope_needs_the_reference_and_distinct_currents():
+    with pytest.raises(ValueError):
+        mp.slope({0: 2.0, 15: 4.0}, {0: 1.0, 15: 2.0}, 6)
+    with pytest.raises(ValueError):
+        mp.slope({0: 3.0, 6: 3.0}, {0: 1.0, 6: 2.0}, 6)
+
+
+def law(gain, intercept, level):
+    return gain * level / math.sqrt(1 + 2 * (level / intercept) ** 2)
+
+
+def test_compression_fit_recovers_gain_and_intercept():
+    gain, intercept = mp.compression_fit(0.01, law(8.0, 0.2, 0.01), 0.06, law(8.0, 0.2, 0.06))
+    assert gain == pytest.approx(8.0, rel=1e-9)
+    assert intercept == pytest.approx(0.2, rel=1e-9)
+
+
+def test_compression_fit_without_compression_and_in_wrong_order():
+    gain, intercept = mp.compression_fit(0.01, 0.08, 0.06, 0.5)
+    assert gain == pytest.approx(8.0)
+    assert intercept == mp.NO_COMPRESSION_V
+    with pytest.raises(ValueError):
+        mp.compression_fit(0.06, 0.48, 0.01, 0.08)
+
+
+def test_iip3_known_answer_and_order():
+    assert mp.iip3_dbm(-36, 1.0, 1e-3) == pytest.approx(-6.0)
+    assert mp.iip3_dbm(-36, 1e-3, 1.0) == pytest.approx(-66.0)
+    with pytest.raises(ValueError):
+        mp.iip3_dbm(-36, 1.0, 0.0)
+
+
+def test_nf_of_noise_equal_to_the_source_is_3_db():
+    source = math.sqrt(4 * 1.380649e-23 * 290 * 50)
+    assert mp.nf_db(source) == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert mp.nf_db(2 * source) == pytest.approx(10 * math.log10(5), abs=1e-9)
+    with pytest.raises(ValueError):
+        mp.nf_db(0.0)
+
+
+def test_gain_error_picks_the_worse_range_in_both_orders():
+    assert mp.gain_error({"lp": 24.0, "hl": 13.0}, {"lp": 24.4, "hl": 13.1}) == (pytest.approx(0.4), "lp")
+    assert mp.gain_error({"lp": 24.0, "hl": 13.0}, {"lp": 24.1, "hl": 12.4}) == (pytest.approx(0.6), "hl")
+    with pytest.raises(ValueError):
+        mp.gain_error({"lp": 24.0}, {"lp": 24.1, "hl": 12.4})
+
+
+def test_nearest_code_and_tie():
+    currents = {0: 2.5, 1: 2.9, 2: 3.2, 3: 3.5}
+    assert mp.nearest_code(currents, 3.0) == 1
+    assert mp.nearest_code(currents, 3.35) == 2
+    assert mp.nearest_code({4: 2.9, 5: 3.1}, 3.0) == 4
+
+
+def parameters():
+    values = {"code_ref": 6, "i_lna": {name: {code: base + 0.1 * code for code in mp.CODES}
+                                       for name, base in (("lp", 2.4), ("hl", 6.5))}}
+    for index, name in enumerate(mp.RANGES):
+        values[name] = {key: 1.0 + position + 10 * index for position, key in enumerate(mp.SCALARS)}
+    return values
+
+
+def test_write_and_read_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    mp.write(path, parameters(), "made for a test")
+    again = mp.read(path)
+    assert again["code_ref"] == 6
+    assert again["i_lna"]["hl"][15] == pytest.approx(8.0)
+    assert again["hl"]["mixer_vip3_v"] == pytest.approx(19.0)
+
+
+@pytest.mark.parametrize("change", [("lp_nf_db 6", "lp_nf_db six"), ("code_ref 6\n", ""),
+                                    ("i_lna_hl_15 8\n", ""), ("lp_nf_db 6", "lp_nf_db 6 7")])
+def test_read_garbled_or_short_fails(tmp_path, change):
+    path = tmp_path / "params.txt"
+    mp.write(path, parameters(), "made for a test")
+    text = path.read_text()
+    assert change[0] in text
+    path.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(ValueError):
+        mp.read(path)
