@@ -36,11 +36,17 @@ TONE_V = 0.010
 TONES = (5.75e9, 5.85e9)
 INTERCEPT_CODES = (0, CODE_REF, 15)
 
-# mixer drive at its rf port: near the chain's level at -40 dBm, and in compression
-MIXER_LEVELS_V = (0.010, 0.060)
+# mixer drive: the lna's open-circuit voltage at the chain's input level, and 8 dB more, near compression
+MIXER_LARGE = 2.5
 
 FAILURE = re.compile(r"\berror\b|abort|(?<!stepping )failed|singular|timestep too small|"
                      r"iteration limit|no convergence|no such|not found|undefined|unknown|cannot|can't", re.IGNORECASE)
+
+# The dynamic gmin stepping of a transient's operating point warns of a singular matrix on its way
+# through the self-heating limiter of a cold hbt, and goes on once the step succeeds. Such a warning
+# stands only where the same log reports the stepping completed.
+SINGULAR_WARNING = re.compile(r"^Warning: singular matrix:", re.IGNORECASE)
+GMIN_COMPLETED = "Dynamic gmin stepping completed"
 
 SUPPLIES = f"""\
 .include "{SOURCES}"
@@ -90,6 +96,13 @@ def environment():
     return folder, header, netlist, vdd, temp
 
 
+def failures(output):
+    """Lines of an ngspice log that void its run."""
+    stepped = GMIN_COMPLETED in output
+    return [line.strip() for line in output.splitlines()
+            if FAILURE.search(line) and not (stepped and SINGULAR_WARNING.match(line.strip()))]
+
+
 def deck(name, header, netlist, vdd, body, control=""):
     lines = [f"model {name}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{COIL}"',
              f'.include "{TOP}"', f".param vdd={vdd:g} rng=0 code={CODE_REF}", "", body]
@@ -113,9 +126,9 @@ def simulate(folder, name, text):
     log.write_text(output)
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode}, see {log}")
-    for line in output.splitlines():
-        if FAILURE.search(line):
-            fail(f"ngspice reported '{line.strip()}', see {log}")
+    problems = failures(output)
+    if problems:
+        fail(f"ngspice reported '{problems[0]}', see {log}")
     return output, log
 
 
@@ -141,9 +154,6 @@ def lna_sweep(folder, header, netlist, vdd):
                 "let ilna = -i(vlna)",
                 "let icore = i(vcore)",
                 f'echo "lna_op {name} {code} $&ilna $&icore $&v(vb) $&v(vblo)"',
-                f"ac lin 1 {F_RF:g} {F_RF:g}",
-                "let gain = mag(v(lna_out))/0.5",
-                f'echo "lna_ac {name} {code} $&gain"',
                 f"noise v(lna_out) vsrc lin 1 {F_RF:g} {F_RF:g}",
                 "setplot noise1",
                 "let inoise = inoise_spectrum",
@@ -166,8 +176,7 @@ def lna_sweep(folder, header, netlist, vdd):
             ]
     output, log = simulate(folder, "lna_sweep", deck("lna_sweep", header, netlist, vdd, body, "\n".join(control)))
 
-    columns = {"lna_op": ("i_lna", "i_core", "vb", "vblo"), "lna_ac": ("gain",), "lna_noise": ("inoise",),
-               "trim_op": ("i_trim",)}
+    columns = {"lna_op": ("i_lna", "i_core", "vb", "vblo"), "lna_noise": ("inoise",), "trim_op": ("i_trim",)}
     points = {}
     for line in output.splitlines():
         fields = line.split()
@@ -182,14 +191,89 @@ def lna_sweep(folder, header, netlist, vdd):
                 fail(f"{column} printed twice for {fields[1]} {fields[2]} in {log}")
             point[column] = mp.number(text, log)
     wanted = {(name, code) for name in mp.RANGES for code in mp.CODES}
-    complete = {key for key, point in points.items() if len(point) == 7}
+    complete = {key for key, point in points.items() if len(point) == 6}
     if complete != wanted or set(points) != wanted:
         fail(f"points missing from {log}: {sorted(wanted - complete)}")
     for key, point in points.items():
-        if not (0.3e-3 < point["i_lna"] < 30e-3 and 0.3e-3 < point["i_trim"] < 30e-3 and 0 < point["i_core"] < 10e-3 and point["gain"] > 0
+        if not (0.3e-3 < point["i_lna"] < 30e-3 and 0.3e-3 < point["i_trim"] < 30e-3 and 0 < point["i_core"] < 10e-3
                 and point["inoise"] > 0):
             fail(f"implausible lna point {key}: {point}, see {log}")
     return points
+
+
+# lna without the mixer: open-circuit gain and output impedance at lna_out, every code of both ranges
+def lna_thevenin(folder, header, netlist, vdd):
+    body = "\n".join([
+        SUPPLIES, CORE,
+        "xlg lgin base rxfe_coil l=1.35n f0=5.8g",
+        "xls emit 0 rxfe_coil l=0.22n f0=5.8g",
+        "xlload vcclna lna_out rxfe_coil l=0.7n f0=5.8g",
+        "vsrc rfsrc 0 dc 0 ac 1",
+        "rsrc rfsrc rfin 50",
+        "iinj 0 lna_out dc 0 ac 0",
+        "* a copy of the load coil alone, for the rest of the output admittance",
+        "vcoil coilport 0 dc 0 ac 1",
+        "xlcopy coilport 0 rxfe_coil l=0.7n f0=5.8g",
+        ".option noopiter gminfactor=4",
+    ])
+    control = []
+    for name in mp.RANGES:
+        for code in mp.CODES:
+            control += [
+                f"alterparam rng={RANGE_PIN[name]}",
+                f"alterparam code={code}",
+                "reset",
+                "destroy all",
+                f"ac lin 1 {F_RF:g} {F_RF:g}",
+                "let gain = mag(v(lna_out))/0.5",
+                "let ycr = -real(i(vcoil))",
+                "let yci = -imag(i(vcoil))",
+                "alter vsrc acmag=0",
+                "alter iinj acmag=1",
+                f"ac lin 1 {F_RF:g} {F_RF:g}",
+                "let zr = real(v(lna_out))",
+                "let zi = imag(v(lna_out))",
+                f'echo "lna_th {name} {code} $&ac1.gain $&zr $&zi $&ac1.ycr $&ac1.yci"',
+                "",
+            ]
+    output, log = simulate(folder, "lna_thevenin", deck("lna_thevenin", header, netlist, vdd, body, "\n".join(control)))
+
+    points = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "lna_th":
+            continue
+        if len(fields) != 8 or fields[1] not in mp.RANGES or not fields[2].isdigit():
+            fail(f"garbled line '{line}' in {log}")
+        key = (fields[1], int(fields[2]))
+        if key in points:
+            fail(f"{key} printed twice in {log}")
+        gain, real, imaginary, coil_real, coil_imaginary = (mp.number(text, log) for text in fields[3:])
+        if gain <= 0 or real <= 0 or coil_real <= 0:
+            fail(f"implausible thevenin point {key}: gain {gain}, impedance {real} {imaginary:+} j, see {log}")
+        points[key] = {"gain": gain, "z_out": complex(real, imaginary), "y_coil": complex(coil_real, coil_imaginary)}
+    wanted = {(name, code) for name in mp.RANGES for code in mp.CODES}
+    if set(points) != wanted:
+        fail(f"points missing from {log}: {sorted(wanted - set(points))}")
+    return points
+
+
+def norton_source(z_out, y_coil, level):
+    """The lna's output as a current source into the load coil and the rest of its admittance at the rf.
+
+    The cascode's collector is a current source into a tank, so the mixer sees the tank's impedance at
+    the harmonics too. The rest of the admittance goes to vcc, an ac ground, to keep the dc off it."""
+    omega = 2 * math.pi * F_RF
+    rest = 1 / z_out - y_coil
+    if rest.real <= 0:
+        fail(f"the lna's output conductance {(1 / z_out).real:.4g} S is less than the load coil's {y_coil.real:.4g} S")
+    lines = ["xlload vcc lna_out rxfe_coil l=0.7n f0=5.8g", f"rrest lna_out vcc {1 / rest.real:.6g}"]
+    if rest.imag >= 0:
+        lines.append(f"crest lna_out vcc {max(rest.imag, 1e-9) / omega:.6g}")
+    else:
+        lines.append(f"lrest lna_out vcc {-1 / (omega * rest.imag):.6g}")
+    lines.append(f"inorton vcc lna_out dc 0 sin(0 {level / abs(z_out):.6g} {F_RF:g})")
+    return lines
 
 
 # lna: two-tone intercept with the mixer as its load
@@ -219,8 +303,8 @@ def lna_intercept(folder, header, netlist, vdd, name, code):
     return min(mp.iip3_dbm(pin, amplitude["c1"], amplitude["cl"]), mp.iip3_dbm(pin, amplitude["c2"], amplitude["ch"]))
 
 
-# mixer with lo buffer, driven at its rf port, bias voltages from the core's operating point
-def mixer(folder, header, netlist, vdd, name, level, point):
+# mixer with lo buffer, driven from the lna's norton equivalent, bias voltages from the core's operating point
+def mixer(folder, header, netlist, vdd, name, level, point, thevenin):
     start, stop = IF_WINDOW
     body = "\n".join([
         "vcc vcc 0 {vdd}",
@@ -233,13 +317,13 @@ def mixer(folder, header, netlist, vdd, name, level, point):
         "xlifn ifn ifc rxfe_coil l=15n f0=644meg",
         "rload ifp ifn 1k",
         "cload ifp ifn 0.3p",
-        f"vrf lna_out 0 dc {{vdd}} sin({{vdd}} {level:g} {F_RF:g})",
+        *norton_source(thevenin["z_out"], thevenin["y_coil"], level),
         f"vlo losrc 0 dc 0 sin(0 0.35566 {F_LO:g})",
         "rlo losrc loin 50",
         IF_BIN.format(fif=f"{F_IF:g}", start=f"{start:.6g}", stop=f"{stop:.6g}"),
         TRAN,
     ])
-    output, log = simulate(folder, f"mixer_{name}_{level:g}", deck(f"mixer_{name}", header, netlist, vdd, body))
+    output, log = simulate(folder, f"mixer_{name}_{level * 1e3:.1f}mv", deck(f"mixer_{name}", header, netlist, vdd, body))
     found = mp.figures(output, ["if_amp", "ivcc"], log)
     return found["if_amp"], -found["ivcc"] * 1e3
 
@@ -291,14 +375,18 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     jobs = int(os.environ.get("MODEL_JOBS", "2"))
 
-    # block runs: the lna sweep first, because the mixer takes its bias voltages
+    # block runs: the lna first, because the mixer takes its bias voltages and source impedance
     points = lna_sweep(folder, header, netlist, vdd)
+    thevenin = lna_thevenin(folder, header, netlist, vdd)
+    emf = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (RF_DBM / 10))
+    levels = {name: (thevenin[name, CODE_REF]["gain"] * emf / 2, MIXER_LARGE * thevenin[name, CODE_REF]["gain"] * emf / 2)
+              for name in mp.RANGES}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         intercepts = {(name, code): pool.submit(lna_intercept, folder, header, netlist, vdd, name, code)
                       for name in mp.RANGES for code in INTERCEPT_CODES}
         mixers = {(name, level): pool.submit(mixer, folder, header, netlist, vdd, name, level,
-                                             points[name, CODE_REF])
-                  for name in mp.RANGES for level in MIXER_LEVELS_V}
+                                             points[name, CODE_REF], thevenin[name, CODE_REF])
+                  for name in mp.RANGES for level in levels[name]}
         chains = {name: pool.submit(chain, folder, header, netlist, vdd, name) for name in mp.RANGES}
         intercepts = {key: future.result() for key, future in intercepts.items()}
         mixers = {key: future.result() for key, future in mixers.items()}
@@ -308,9 +396,9 @@ def main():
     values = {"code_ref": CODE_REF, "i_lna": {}}
     for name in mp.RANGES:
         currents = {code: points[name, code]["i_lna"] for code in mp.CODES}
-        gains = {code: mp.gain_db(points[name, code]["gain"], 1) for code in mp.CODES}
+        gains = {code: mp.gain_db(thevenin[name, code]["gain"], 1) for code in mp.CODES}
         noise = {code: mp.nf_db(points[name, code]["inoise"], SOURCE_OHM) for code in mp.CODES}
-        small, large = MIXER_LEVELS_V
+        small, large = levels[name]
         mixer_gain, mixer_vip3 = mp.compression_fit(small, mixers[name, small][0], large, mixers[name, large][0])
         values["i_lna"][name] = currents
         values[name] = {
