@@ -12,7 +12,7 @@ nisrxfrontend is the 5.8 GHz ISM receiver front end of an industrial wireless se
 
 ## Results
 
-Every figure below comes from the fresh-clone run of `.ci/run` of 2026-12-24 (`signoff run signoff/rxfe.toml` and `signoff run signoff/rxfe_core.toml`). The LNA core (rxfe_lna_core) is the extracted layout with its wiring capacitance, and the mixer, the LO buffer and the coils are schematics with estimated wire loads. Corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_cold (1.6 V, -40 C), and the stress row runs at 1.6 V at each of them. The trim rows with mismatch run 30 fixed-seed samples at each corner.
+Every figure below comes from the release run of 2026-12-24 on commit 721a44a (`signoff run signoff/rxfe.toml --release` and `signoff run signoff/rxfe_core.toml --release`, both SIGNOFF PASS). The LNA core (rxfe_lna_core) is the extracted layout with its wiring capacitance, and the mixer, the LO buffer and the coils are schematics with estimated wire loads. Model rows compare the real-number model with those transistors, and logic rows come from the RTL in Icarus and the OpenROAD flow. Corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_cold (1.6 V, -40 C), and the stress row runs at 1.6 V at each of them. The trim rows with mismatch run 30 fixed-seed samples at each corner. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
@@ -26,8 +26,8 @@ Every figure below comes from the fresh-clone run of `.ci/run` of 2026-12-24 (`s
 | least mu from 0.1 to 20 GHz, HL | > 1 | 1.027 | 1.020 | ff_cold |
 | LNA current error after trim, LP | ≤ 6 % | 0.67 % | 1.01 % | ss_hot |
 | LNA current error after trim, HL | ≤ 6 % | 0.37 % | 3.10 % | ss_hot |
-| error after trim, 30 mismatch samples, LP | ≤ 6 % | | 3.29 % | ff_cold, sample 16 |
-| error after trim, 30 mismatch samples, HL | ≤ 6 % | | 3.60 % | ss_hot, sample 4 |
+| error after trim, 30 mismatch samples, LP | ≤ 6 % | 1.54 % | 3.29 % | ff_cold, sample 16 |
+| error after trim, 30 mismatch samples, HL | ≤ 6 % | 1.57 % | 3.60 % | ss_hot, sample 4 |
 | margin of the untrimmed current inside the trim span | ≥ 0 % | 21.5 % | 7.4 % | ff_cold, sample 26 |
 | untrimmed error at code 6, reported | 6 % stretch | 3.50 % | 13.6 % (missed) | ff_cold, sample 26 |
 | largest HBT collector-emitter voltage, -25 dBm two-tone, 1.6 V | ≤ 1.6 V | 1.46 V | 1.52 V | ff_cold |
@@ -36,16 +36,28 @@ Every figure below comes from the fresh-clone run of `.ci/run` of 2026-12-24 (`s
 | settling within 2 % after that step (own row) | ≤ 200 ns | 117 ns | 157 ns | ff_cold |
 | total power, LP, tt and 1.5 V | ≤ 12 mW | 11.18 mW | | |
 | total power, HL, tt and 1.5 V | ≤ 25 mW | 21.66 mW | | |
+| model conversion gain against the chain, worse range | ≤ 1.0 dB | 0.008 dB | 0.031 dB | ff_cold |
+| model conversion gain, LP, at the trimmed code (own row) | ≥ 14 dB | 25.06 dB | 20.04 dB | ss_hot |
+| control logic testbench around the model: failures / checks | 0 / ≥ 16 | 0 / 102 | | |
 | control logic outputs unknown after reset | 0 | 0 | | |
+| control logic after the OpenROAD flow: routing violations | 0 | 0 | | |
+| setup slack, slow library (1.35 V, 125 C), 5 % derate | ≥ 0 ns | 1.562 ns | | |
+| hold slack, fast library (1.65 V, -40 C), 5 % derate | ≥ 0 ns | 0.099 ns | | |
 | LNA noise figure, LP, on the extracted core alone (rxfe_core) | ≤ 3.0 dB | 1.50 dB | 2.36 dB | ss_hot |
 
-The drawn core passes the kit's DRC and LVS, measures 545 x 368 µm and carries 2220 fF of extracted wiring capacitance. Both planted faults are caught: the shorted replica feed by itrim_hl, and the open cascode collector via by LVS. The whole `.ci/run` took 5 min 6 s on 8 cores (the tests 21 s, the specification rows of rxfe.toml 241 s, its planted fault 20 s). Rows and parts not built yet, and the stretch row that is missed, are listed in `signoff/pending`, which CI prints.
+The drawn core passes the kit's DRC and LVS, measures 545 x 368 µm and carries 2220 fF of extracted wiring capacitance. All four planted faults are caught: the shorted replica feed by itrim_hl, the open cascode collector via by LVS, a frame-length slip in rxfe_ctrl by ctrl_failures, and IF tank capacitors drawn 84 µm square by model_trimmed_gain. The release run of rxfe.toml took 14 min 2 s on 8 cores (456 s for the rows, 384 s for its three faults) and that of rxfe_core.toml 22 s. The stretch row that is missed is listed in `signoff/pending`, which CI prints.
 
 ## Records
 
-These runs are outside CI and were made once on 2026-12-24 on the design of the CI run above, with the extracted core.
+These runs are outside CI and were made once on 2026-12-24 with the extracted core. The compression, trim, temperature, supply-transfer, operating-point and crossing records were made on commit 72f5cb8, whose circuit the release run above keeps, and the model and mixer-noise records on commit 721a44a. doc/datasheet.rst gives them in full.
 
 Compression at tt (`make compression`): the input 1 dB compression point is -32.9 dBm in LP (24.9 dB small-signal conversion gain) and -19.2 dBm in HL (13.2 dB), so HL lies 13.7 dB above LP.
+
+Model compression at tt (`make model-compression`): -33.75 dBm in LP and -17.50 dBm in HL at code 6, 0.85 dB below and 1.7 dB above the chain's, where the switching pair clips the IF (note model-hl-compression). Over the codes the model's compression moves from -32.7 to -34.9 dBm in LP and from -16.75 to -18.4 dBm in HL.
+
+Production trim over 100 000 model samples at tt (`make model-trim`, the DAC's spread fitted to 30 mismatch samples of the trim bench): the worst error after trim is 2.08% in LP and 2.03% in HL, and the untrimmed error at code 6 reaches 21.4%.
+
+Mixer noise figure at tt, an estimate from .noise with the switching pair frozen (`make mixer-noise`): 6.87 dB DSB and 9.96 dB SSB in LP, 9.69 and 12.74 dB in HL, from a 50 Ω source at the RF port. Noise from the LO buffer entering at the switch bases leads it (note mixer-noise-lo-buffer).
 
 Production trim over 300 fixed-seed samples at tt (`make trim-mc`): every sample converged. The worst error after trim is 1.89% in LP (sample 167) and 1.87% in HL (sample 108), the least span margin 4.1% (sample 239), and the untrimmed error at code 6 reaches 17.6% (sample 239), above 6% in 125 samples.
 
@@ -69,7 +81,7 @@ The thinnest margins are the settling after a supply step at ff_wcs_cold (198 ns
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command installed on the design machines. It judges every row against the specification's limits, and only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog, GNU make, Python 3 with the packages of requirements.txt (klayout among them, for the layout scripts) and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
+The project needs `signoff`, the sign-off command installed on the design machines. It judges every row against the specification's limits, and only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog, GNU make, Python 3 with the packages of requirements.txt (klayout among them, for the layout scripts), OpenROAD, Yosys and the OpenROAD flow scripts (under `$FLOW_HOME`, default `/opt/orfs/flow`) for the control logic, and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
 
 On a fresh machine two commands do all the set-up:
 
@@ -93,7 +105,8 @@ Every block is a hand-written SPICE subcircuit built from npn13G2, rsil, rppd an
 | LO buffer | ip/rxfe_lobuf.spice | DC block, 50 Ω termination, pair with unequal loads for amplitude balance |
 | Coil | ip/rxfe_coil.spice | lumped coil model |
 | Front end | ip/rxfe_top.spice | the blocks with Lg 1.35 nH, Ls 0.22 nH, Lload 0.7 nH and two 15 nH IF coils |
-| Control | rtl/rxfe_ctrl.sv | one trim code for each range, serial port, reset to code 6 |
+| Control | rtl/rxfe_ctrl.sv | one trim code for each range, serial port that loads a frame of exactly five bits, reset to code 6 |
+| Model | model/rxfe_model.sv | real-number model: LNA current, supply current, conversion gain, LNA intercept and noise figure for each range and code, IF amplitude against input level |
 
 ### Pins of rxfe_top
 
@@ -147,12 +160,19 @@ Every bench of `signoff/rxfe.toml` runs on the extracted core, with the mixer, t
 | supply_step | deck with post script | peak_pct and settle_ns of the vcclna current through a 0.2 V supply step in 1 ns |
 | power | deck | power_lp_mw, power_hl_mw from a transient with the LO on |
 | ctrl_reset | command (Icarus) | unknown_outputs |
+| model | command (benches/model.py) | gain_error_db of the model against the chain in both ranges, and the model's figures at the reset and trimmed codes |
+| ctrl_bench | command (Icarus) | failures and checks of the production trim through the serial port around the model |
+| ctrl_flow | command (OpenROAD flow) | drc_violations, setup_slack_ns at the slow corner, hold_slack_ns at the fast corner |
 
 The decks that probe the core's inner nets (vce, lna_iip3, bias_loop) place the core themselves and include `benches/frontend.inc` for the rest of rxfe_top, because signoff maps inner nets to the extracted netlist only behind an instance in the deck. The measurements are in benches/meas/ and benches/*.py, and each has known-answer tests under tests/.
 
 `signoff/rxfe_core.toml` judges the drawn core alone: the kit's DRC, LVS against the core's schematic, extraction, and the LP noise figure on the extracted core at every corner.
 
-Longer records run outside CI from `benches/records.toml`, which adds the crossings as corners: `make compression`, `make crossings`, `make supply-transfer`, `make operating-point`, `make trim-mc` and `make temp-sweep`.
+Longer records run outside CI from `benches/records.toml`, which adds the crossings as corners: `make compression`, `make crossings`, `make supply-transfer`, `make operating-point`, `make trim-mc`, `make temp-sweep` and `make mixer-noise`. The model's records are `make model-compression` and `make model-trim`, and `make model-params` refreshes model/params_tt.txt, the typical corner's parameter file that ctrl_bench reads. `make gain-plot` draws doc/gain_band_temp.png, and `make bench-times` prints the wall time of each bench of the last sign-off run.
+
+## Model
+
+The model bench takes its parameters at each corner from block runs on the extracted core, never from the chain that it is compared with. An AC and noise sweep of the LNA over every code of both ranges gives the open-circuit gain, output impedance and noise figure, an operating-point sweep gives the vcclna current of every code (at the corner, and at 27 C and 1.5 V for the trim), and two-tone runs at codes 0, 6 and 15 give the LNA intercept. The mixer with the LO buffer is driven by the LNA's Norton equivalent, a current source into a copy of the load coil and the rest of the output admittance, at the chain's level and 8 dB more. The model then gives the conversion gain as the LNA's gain times the mixer's, each stage limited by a smooth law with the third-order term of its intercept, and the figures of other codes follow the code's current by slopes fitted over the codes. The bench runs the chain in both ranges at code 6 and prints the worse gain error, and the model's figures at the codes that the production trim keeps.
 
 ## Layout
 
