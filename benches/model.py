@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_params as mp  # noqa: E402
+import trim_search as search  # noqa: E402
 
 MODEL = ROOT / "model" / "rxfe_model.sv"
 EVAL = ROOT / "benches" / "model_eval.sv"
@@ -20,16 +21,14 @@ TOP = ROOT / "ip" / "rxfe_top.spice"
 SOURCES = ROOT / "benches" / "sources.inc"
 FRONTEND = ROOT / "benches" / "frontend.inc"
 
-CODE_REF = 6
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.5
-TARGETS_MA = {"lp": 3.0, "hl": 8.0}
-RANGE_PIN = {"lp": 0, "hl": 1}
+CODE_REF = search.RESET_CODE
+RANGE_PIN = search.RANGE_PIN
 F_RF = 5796e6
 F_LO = 5152e6
 F_IF = 644e6
 RF_DBM = -40.0
 SOURCE_OHM = 50.0
+EMF_V = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (RF_DBM / 10))
 
 # lna two-tone level, emf amplitude of each tone (-36 dBm available)
 TONE_V = 0.010
@@ -103,6 +102,18 @@ def failures(output):
             if FAILURE.search(line) and not (stepped and SINGULAR_WARNING.match(line.strip()))]
 
 
+def coils():
+    """The lna's coils as rxfe_top places them, and the parameters of its load coil."""
+    cards = search.coil_lines(TOP.read_text())
+    load = next(card for card in cards if card.split()[0].lower() == "xlload")
+    return cards, " ".join(load.split()[4:])
+
+
+def select(name, code):
+    """Control lines that set up one range and code afresh."""
+    return [f"alterparam rng={RANGE_PIN[name]}", f"alterparam code={code}", "reset", "destroy all"]
+
+
 def deck(name, header, netlist, vdd, body, control=""):
     lines = [f"model {name}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{COIL}"',
              f'.include "{TOP}"', f".param vdd={vdd:g} rng=0 code={CODE_REF}", "", body]
@@ -145,11 +156,7 @@ def lna_sweep(folder, header, netlist, vdd):
     control = []
     for name in mp.RANGES:
         for code in mp.CODES:
-            control += [
-                f"alterparam rng={RANGE_PIN[name]}",
-                f"alterparam code={code}",
-                "reset",
-                "destroy all",
+            control += select(name, code) + [
                 "op",
                 "let ilna = -i(vlna)",
                 "let icore = i(vcore)",
@@ -164,11 +171,11 @@ def lna_sweep(folder, header, netlist, vdd):
     for name in mp.RANGES:
         for code in mp.CODES:
             control += [
-                f"alterparam vdd={TRIM_VDD:g}",
+                f"alterparam vdd={search.TRIM_VDD:g}",
                 f"alterparam rng={RANGE_PIN[name]}",
                 f"alterparam code={code}",
                 "reset",
-                f"option temp={TRIM_TEMP:g}",
+                f"option temp={search.TRIM_TEMP:g}",
                 "destroy all",
                 "op",
                 "let ilna = -i(vlna)",
@@ -203,27 +210,21 @@ def lna_sweep(folder, header, netlist, vdd):
 
 # lna without the mixer: open-circuit gain and output impedance at lna_out, every code of both ranges
 def lna_thevenin(folder, header, netlist, vdd):
+    cards, load = coils()
     body = "\n".join([
-        SUPPLIES, CORE,
-        "xlg lgin base rxfe_coil l=1.35n f0=5.8g",
-        "xls emit 0 rxfe_coil l=0.22n f0=5.8g",
-        "xlload vcclna lna_out rxfe_coil l=0.7n f0=5.8g",
+        SUPPLIES, CORE, *cards,
         "vsrc rfsrc 0 dc 0 ac 1",
         "rsrc rfsrc rfin 50",
         "iinj 0 lna_out dc 0 ac 0",
         "* a copy of the load coil alone, for the rest of the output admittance",
         "vcoil coilport 0 dc 0 ac 1",
-        "xlcopy coilport 0 rxfe_coil l=0.7n f0=5.8g",
+        f"xlcopy coilport 0 rxfe_coil {load}",
         ".option noopiter gminfactor=4",
     ])
     control = []
     for name in mp.RANGES:
         for code in mp.CODES:
-            control += [
-                f"alterparam rng={RANGE_PIN[name]}",
-                f"alterparam code={code}",
-                "reset",
-                "destroy all",
+            control += select(name, code) + [
                 f"ac lin 1 {F_RF:g} {F_RF:g}",
                 "let gain = mag(v(lna_out))/0.5",
                 "let ycr = -real(i(vcoil))",
@@ -267,7 +268,7 @@ def norton_source(z_out, y_coil, level):
     rest = 1 / z_out - y_coil
     if rest.real <= 0:
         fail(f"the lna's output conductance {(1 / z_out).real:.4g} S is less than the load coil's {y_coil.real:.4g} S")
-    lines = ["xlload vcc lna_out rxfe_coil l=0.7n f0=5.8g", f"rrest lna_out vcc {1 / rest.real:.6g}"]
+    lines = [f"xlload vcc lna_out rxfe_coil {coils()[1]}", f"rrest lna_out vcc {1 / rest.real:.6g}"]
     if rest.imag >= 0:
         lines.append(f"crest lna_out vcc {max(rest.imag, 1e-9) / omega:.6g}")
     else:
@@ -331,13 +332,12 @@ def mixer(folder, header, netlist, vdd, name, level, point, thevenin):
 # the transistor chain that the model is compared with
 def chain(folder, header, netlist, vdd, name):
     start, stop = IF_WINDOW
-    amplitude = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (RF_DBM / 10))
     body = "\n".join([
         SUPPLIES,
         "xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top",
         "rload ifp ifn 1k",
         "cload ifp ifn 0.3p",
-        f"vrf rfsrc 0 dc 0 sin(0 {amplitude:.6g} {F_RF:g})",
+        f"vrf rfsrc 0 dc 0 sin(0 {EMF_V:.6g} {F_RF:g})",
         "rrf rfsrc rfin 50",
         f"vlo losrc 0 dc 0 sin(0 0.35566 {F_LO:g})",
         "rlo losrc loin 50",
@@ -351,7 +351,7 @@ def chain(folder, header, netlist, vdd, name):
     return 10 * math.log10(found["if_amp"] ** 2 / 2 / 1000 / 1e-3) - RF_DBM
 
 
-def run_model(folder, parameters, codes, tag):
+def compile_model(folder):
     for tool in ("iverilog", "vvp"):
         shutil.which(tool) or fail(f"{tool} not found")
     binary = folder / "model_eval.vvp"
@@ -359,6 +359,10 @@ def run_model(folder, parameters, codes, tag):
                             capture_output=True, text=True)
     if result.returncode != 0:
         fail(f"model did not compile: {result.stdout}{result.stderr}")
+    return binary
+
+
+def run_model(binary, folder, parameters, codes, tag):
     result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={parameters}", f"+code_lp={codes['lp']}",
                              f"+code_hl={codes['hl']}", f"+rf_dbm={RF_DBM:g}"], capture_output=True, text=True)
     log = folder / f"model_eval_{tag}.log"
@@ -378,9 +382,8 @@ def main():
     # block runs: the lna first, because the mixer takes its bias voltages and source impedance
     points = lna_sweep(folder, header, netlist, vdd)
     thevenin = lna_thevenin(folder, header, netlist, vdd)
-    emf = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (RF_DBM / 10))
-    levels = {name: (thevenin[name, CODE_REF]["gain"] * emf / 2, MIXER_LARGE * thevenin[name, CODE_REF]["gain"] * emf / 2)
-              for name in mp.RANGES}
+    levels = {name: (thevenin[name, CODE_REF]["gain"] * EMF_V / 2,
+                     MIXER_LARGE * thevenin[name, CODE_REF]["gain"] * EMF_V / 2) for name in mp.RANGES}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         intercepts = {(name, code): pool.submit(lna_intercept, folder, header, netlist, vdd, name, code)
                       for name in mp.RANGES for code in INTERCEPT_CODES}
@@ -400,7 +403,6 @@ def main():
         noise = {code: mp.nf_db(points[name, code]["inoise"], SOURCE_OHM) for code in mp.CODES}
         small, large = levels[name]
         mixer_gain, mixer_vip3 = mp.compression_fit(small, mixers[name, small][0], large, mixers[name, large][0])
-        values["i_lna"][name] = currents
         values[name] = {
             "i_other_ma": points[name, CODE_REF]["i_core"] * 1e3 + mixers[name, small][1],
             "lna_gain_db": gains[CODE_REF],
@@ -421,13 +423,14 @@ def main():
              "make model-params copies the file of the typical corner to model/params_tt.txt")
 
     # the model against the chain at the reference code
-    model = run_model(folder, parameters, {name: CODE_REF for name in mp.RANGES}, "reference")
+    binary = compile_model(folder)
+    model = run_model(binary, folder, parameters, {name: CODE_REF for name in mp.RANGES}, "reference")
     error, worst = mp.gain_error({name: model[f"model_{name}_gain_db"] for name in mp.RANGES}, chains)
 
     # the model at the codes that the production trim holds
-    held = {name: mp.nearest_code({code: points[name, code]["i_trim"] * 1e3 for code in mp.CODES}, target)
-            for name, target in TARGETS_MA.items()}
-    trimmed = run_model(folder, parameters, held, "trimmed")
+    held = {name: search.nearest_code({code: points[name, code]["i_trim"] * 1e3 for code in mp.CODES}, target)
+            for name, target in search.TARGETS_MA.items()}
+    trimmed = run_model(binary, folder, parameters, held, "trimmed")
 
     for name in mp.RANGES:
         print(f"chain_{name}_gain_db = {chains[name]:.4f}")

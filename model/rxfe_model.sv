@@ -147,8 +147,9 @@ module rxfe_model #(parameter string PARAMS = "") (
             iip3_dbm = scalar[r][LnaIip3] + scalar[r][LnaIip3Slope] * current_db;
             nf_db = scalar[r][Nf] + scalar[r][NfSlope] * current_db;
 
-            // lna voltage gain from the available input voltage, mixer gain from its rf port
-            // to the differential if, so the power gain carries the ratio of source to load
+            // lna open-circuit gain from the available input voltage, mixer gain from that
+            // open-circuit voltage to the differential if, so the power gain carries the ratio
+            // of source to load
             gain_db = lna_gain + scalar[r][MixerGain] + 10.0 * $log10(SourceOhm / LoadOhm);
 
             // large signal: each stage limits smoothly at its own intercept

@@ -1,8 +1,13 @@
 import math
 import re
+import sys
+from pathlib import Path
 
-RANGES = ("lp", "hl")
-CODES = tuple(range(16))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from trim_search import CODES, TARGETS_MA, number  # noqa: E402,F401
+
+RANGES = tuple(TARGETS_MA)
 SCALARS = ("i_other_ma", "lna_gain_db", "lna_gain_slope", "lna_iip3_dbm", "lna_iip3_slope",
            "nf_db", "nf_slope", "mixer_gain_db", "mixer_vip3_v")
 
@@ -10,16 +15,6 @@ SCALARS = ("i_other_ma", "lna_gain_db", "lna_gain_slope", "lna_iip3_dbm", "lna_i
 NO_COMPRESSION_V = 1.0e3
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+from=\s*\S+\s+to=\s*\S+)?\s*$")
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"not a number {text!r} in {where}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"value {text!r} is not finite in {where}")
-    return value
 
 
 def figures(text, names, where):
@@ -98,13 +93,6 @@ def gain_error(model, chain):
     errors = {name: abs(model[name] - chain[name]) for name in model}
     worst = max(errors, key=errors.get)
     return errors[worst], worst
-
-
-def nearest_code(currents, target):
-    """The code whose current lies nearest the target; the lower code wins a tie."""
-    if not currents:
-        raise ValueError("no codes to choose from")
-    return min(sorted(currents), key=lambda code: abs(currents[code] - target))
 
 
 def write(path, values, comment):

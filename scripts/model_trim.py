@@ -55,13 +55,7 @@ def statistics(fits):
 
 def sweep(path):
     points = search.parse_points(path.read_text())
-    currents = {}
-    for name in search.TARGETS_MA:
-        currents[name] = {code: points["sweep", name, code].current_ma for code in search.CODES
-                          if ("sweep", name, code) in points}
-        if len(currents[name]) != len(search.CODES):
-            raise ValueError(f"{path} lacks sweep points of range {name}")
-    return currents
+    return {name: search.sweep_currents(points, name) for name in search.TARGETS_MA}
 
 
 def main(argv=None):
@@ -71,11 +65,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     nominal = sweep(args.folder / args.corner / "trim_sweep.log")
-    samples = sorted((int(match.group(1)), path) for path in args.folder.glob(f"{args.corner}_sample_*")
+    folders = sorted((int(match.group(1)), path) for path in args.folder.glob(f"{args.corner}_sample_*")
                      if (match := SAMPLE_FOLDER.search(path.name)))
+    samples = [sweep(path / "trim_sweep.log") for _, path in folders]
     plusargs = []
     for name in search.TARGETS_MA:
-        fits = [fit(nominal[name], sweep(path / "trim_sweep.log")[name]) for _, path in samples]
+        fits = [fit(nominal[name], sample[name]) for sample in samples]
         figures = statistics(fits)
         print(f"# {name}: {len(fits)} samples, " + ", ".join(f"{key} {value:.5g}" for key, value in figures.items()))
         plusargs += [f"+{name}_{key}={value:.6g}" for key, value in figures.items()]

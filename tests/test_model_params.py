@@ -77,13 +77,6 @@ def test_gain_error_picks_the_worse_range_in_both_orders():
         mp.gain_error({"lp": 24.0}, {"lp": 24.1, "hl": 12.4})
 
 
-def test_nearest_code_and_tie():
-    currents = {0: 2.5, 1: 2.9, 2: 3.2, 3: 3.5}
-    assert mp.nearest_code(currents, 3.0) == 1
-    assert mp.nearest_code(currents, 3.35) == 2
-    assert mp.nearest_code({4: 2.9, 5: 3.1}, 3.0) == 4
-
-
 def parameters():
     values = {"code_ref": 6, "i_lna": {name: {code: base + 0.1 * code for code in mp.CODES}
                                        for name, base in (("lp", 2.4), ("hl", 6.5))}}
