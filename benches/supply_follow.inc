@@ -1,5 +1,4 @@
-* logic pins on vcc, as rxfe_ctrl would drive them while the supplies move
-brange range 0 v={rng}*v(vcc)
+* trim pins on vcc, as rxfe_ctrl would drive them while the supplies move
 btrim3 trim3 0 v={floor(code/8)}*v(vcc)
 btrim2 trim2 0 v={floor(code/4)-2*floor(code/8)}*v(vcc)
 btrim1 trim1 0 v={floor(code/2)-2*floor(code/4)}*v(vcc)

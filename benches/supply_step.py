@@ -10,7 +10,7 @@ from vce import parse_wrdata  # noqa: E402
 RANGES = {"lp": "supply_step_range0", "hl": "supply_step_range1"}
 
 # edges of benches/supply_step.sp, each with the end of its hold
-EDGES = {"up": (50e-9, 500e-9), "down": (500e-9, 950e-9)}
+EDGES = {"up": (50e-9, 3050e-9), "down": (3050e-9, 6050e-9)}
 SETTLED_WINDOW = 20e-9
 BAND = 0.02
 

@@ -6,6 +6,7 @@ supply_transfer lna supply current per volt on both supplies from 1 kHz to 1 GHz
 * both supplies carry the same 1 V ac
 vcc vcc 0 dc {vdd} ac 1
 vlna vcclna 0 dc {vdd} ac 1
+brange range 0 v={rng}*v(vcc)
 .include supply_follow.inc
 
 xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top

@@ -85,7 +85,9 @@ xmth th range gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xrl1a vcc o1a gnd rppd w=0.5u l=184.6u $ 96 kohm
 * The unused output o1b still drives vb through qc2 and qc1 as a common-base path that
 * bypasses the miller capacitor. It is held at ac ground to keep that path out of the loop.
-xco1b o1b gnd cap_cmim w=110u l=110u $ 18 pF
+* With 96 kohm its ground sets the slowest tail after a supply step, so it is no larger than
+* the phase margin at ff_cold needs.
+xco1b o1b gnd cap_cmim w=36u l=36u $ 2 pF
 xrl1b vcc o1b gnd rppd w=0.5u l=184.6u
 
 * second stage drives the common base node

@@ -12,7 +12,7 @@ import supply_step  # noqa: E402
 STEP = 0.5e-9
 
 
-def response(before, after, overshoot, tau, edge=50e-9, end=950e-9):
+def response(before, after, overshoot, tau, edge=50e-9, end=6050e-9):
     """A current that sits at before, steps to after at the edge and decays from after*(1+overshoot) with tau."""
     time = [index * STEP for index in range(round(end / STEP) + 1)]
     current = [before if moment < edge - 1e-15 else after * (1 + overshoot * math.exp(-(moment - edge) / tau))
