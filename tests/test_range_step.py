@@ -29,11 +29,15 @@ def toggle(tau_up, tau_down, dip=0.0, end=6050e-9):
     return time, current
 
 
+def run_post(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "range_step.py")], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+
+
 def run(folder, time, current):
     lines = ["time ilna"] + [f"{t:.6e} {i:.6e}" for t, i in zip(time, current)]
     (folder / range_step.FILE_NAME).write_text("\n".join(lines) + "\n")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "range_step.py")], cwd=ROOT,
-                            env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    result = run_post(folder)
     values = {name: float(value) for name, _, value in (line.partition(" = ") for line in result.stdout.splitlines()) if value}
     return result, values
 
@@ -75,15 +79,13 @@ def test_run_ending_early_fails(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "range_step.py")], cwd=ROOT,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    result = run_post(tmp_path)
 
     assert result.returncode != 0
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / range_step.FILE_NAME).write_text("time ilna\n0 1e-3\n1e-9 nan\n")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "range_step.py")], cwd=ROOT,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    result = run_post(tmp_path)
 
     assert result.returncode != 0
