@@ -18,6 +18,9 @@ UNIT_AREA_UM2 = 0.07 * 0.9
 
 HL_FRACTION = 0.8
 
+# the product's lna currents, over the emitter units of q1
+RANGE_CURRENTS_A = {"LP": 3.0e-3, "HL": 8.0e-3}
+
 CORNERS = {
     "tt": ("hbt_typ", 27),
     "ss_cold": ("hbt_wcs", -40),
@@ -103,6 +106,27 @@ def pick(rows):
     return Picks(ordered[lp], ordered[peak], HL_FRACTION * ordered[peak].density)
 
 
+def chosen_biases(units):
+    """Collector current per unit and density of each range for an input device of this many units."""
+    biases = {}
+    for name, current in RANGE_CURRENTS_A.items():
+        per_unit = current / units
+        biases[name] = (per_unit, per_unit * 1e3 / UNIT_AREA_UM2)
+    return biases
+
+
+def at_density(rows, density, field):
+    """A column of the sweep at a density inside it, interpolated over log density."""
+    ordered = sorted(rows, key=lambda row: row.ic)
+    if not ordered[0].density <= density <= ordered[-1].density:
+        raise ValueError(f"{density:.4g} mA/um2 lies outside the sweep")
+    for low, high in zip(ordered, ordered[1:]):
+        if low.density <= density <= high.density:
+            share = math.log(density / low.density) / math.log(high.density / low.density)
+            return getattr(low, field) + share * (getattr(high, field) - getattr(low, field))
+    raise ValueError(f"{density:.4g} mA/um2 lies outside the sweep")
+
+
 def lp_at_area(picks, units):
     return picks.lp.ic * units, picks.lp.zopt_re / units
 
@@ -179,7 +203,7 @@ def write_csv(path, results):
                                  f"{row.rn:.5g}", " ".join(marks)])
 
 
-def plot(path, results):
+def plot(path, results, units):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -211,9 +235,17 @@ def plot(path, results):
     # legend entries for line styles and markers
     noise_axis.plot([], [], color="gray", label="NFmin")
     noise_axis.plot([], [], color="gray", linestyle="--", label=" / ".join(sorted(kinds)))
-    noise_axis.plot([], [], "o", color="gray", label="LP (least NFmin)")
+    noise_axis.plot([], [], "o", color="gray", label="least NFmin")
     ft_axis.plot([], [], "x", color="gray", label="peak fT")
-    ft_axis.plot([], [], "v", color="gray", label=f"HL limit ({HL_FRACTION:g} x peak)")
+    ft_axis.plot([], [], "v", color="gray", label=f"HL bound ({HL_FRACTION:g} x density of peak fT)")
+
+    # chosen biases of the two ranges
+    for name, (per_unit, density) in chosen_biases(units).items():
+        for axis in (noise_axis, ft_axis):
+            axis.axvline(density, color="dimgray", linestyle=":", linewidth=1.2)
+        ft_axis.annotate(f"{name}\n{per_unit * 1e6:.0f} uA/unit\n{density:.2f} mA/um2", (density, 0.97),
+                         xycoords=("data", "axes fraction"), xytext=(3, 0), textcoords="offset points",
+                         ha="left", va="top", fontsize=7)
 
     noise_axis.set_xscale("log")
     noise_axis.set_ylabel("NFmin (dB)")
@@ -228,7 +260,7 @@ def plot(path, results):
     ft_axis.set_ylabel("fT = |h21| f at 5.8 GHz (GHz)")
     ft_axis.set_xlabel("collector current density (mA/um2)")
     ft_axis.grid(True, alpha=0.3)
-    ft_axis.legend(fontsize=7, ncol=2, loc="upper left")
+    ft_axis.legend(fontsize=7, ncol=2, loc="lower right")
 
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -259,6 +291,16 @@ def print_table(results, units):
               f"{picks.peak.density:9.2f} {picks.peak.ic * 1e6:8.0f} {picks.peak.ft * 1e-9:6.0f} "
               f"{picks.hl_max_density:9.2f} {hl_unit:8.0f} "
               f"{units:5d} {current * 1e3:6.2f} {resistance:8.1f}")
+
+    # figures at the chosen biases
+    biases = chosen_biases(units)
+    print()
+    print(f"{'corner':8} {'range':5} {'I':>8} {'J':>8} {'NFmin':>6} {'fT':>6}")
+    print(f"{'':8} {'':5} {'uA/unit':>8} {'mA/um2':>8} {'dB':>6} {'GHz':>6}")
+    for corner, (rows, _) in results.items():
+        for name, (per_unit, density) in biases.items():
+            print(f"{corner:8} {name:5} {per_unit * 1e6:8.1f} {density:8.3f} "
+                  f"{at_density(rows, density, 'nfmin'):6.3f} {at_density(rows, density, 'ft') * 1e-9:6.0f}")
 
 
 def positive_int(text):
@@ -292,7 +334,7 @@ def main(argv=None):
         return 1
 
     write_csv(args.build / "density.csv", results)
-    plot(args.plot, results)
+    plot(args.plot, results, args.units)
     print_table(results, args.units)
     return 0
 

@@ -198,3 +198,32 @@ def test_sweep_is_written(tmp_path, monkeypatch, capsys):
     assert (tmp_path / "density.png").stat().st_size > 0
     table = capsys.readouterr().out.splitlines()
     assert table[2].split()[:3] == ["tt", "1.587", "100.0"]
+
+
+def test_chosen_biases_of_forty_units():
+    biases = density.chosen_biases(40)
+
+    assert biases["LP"] == (pytest.approx(75e-6), pytest.approx(1.1905, abs=1e-4))
+    assert biases["HL"] == (pytest.approx(200e-6), pytest.approx(3.1746, abs=1e-4))
+
+
+def test_chosen_biases_follow_the_units():
+    assert density.chosen_biases(20)["LP"][0] == pytest.approx(150e-6)
+
+
+def test_at_density_interpolates_over_log_density():
+    rows = density.parse_rows(SWEEP)
+    middle = math.sqrt(rows[2].density * rows[3].density)
+
+    assert density.at_density(rows, rows[3].density, "nfmin") == pytest.approx(0.45)
+    assert density.at_density(rows, middle, "nfmin") == pytest.approx(0.375)
+    assert density.at_density(rows[::-1], middle, "ft") == pytest.approx(1.45e11)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_at_density_outside_the_sweep_fails(factor):
+    rows = density.parse_rows(SWEEP)
+    edge = rows[0].density if factor < 1 else rows[-1].density
+
+    with pytest.raises(ValueError, match="outside the sweep"):
+        density.at_density(rows, edge * factor, "nfmin")
