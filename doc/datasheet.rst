@@ -421,7 +421,7 @@ Plots
 .. figure:: density.png
    :width: 60%
 
-   Noise figure, available gain and fT of one npn13G2 emitter against its collector current, at the four corners (``python3 scripts/density.py``, 2026-12-23, schematic device).
+   Noise figure, available gain and fT of one npn13G2 emitter against its collector current at the four corners, with the chosen biases of 75 µA (LP) and 200 µA (HL) a unit marked (``python3 scripts/density.py``, 2026-12-24, schematic device).
 
 .. figure:: gain_band_temp.png
    :width: 60%

@@ -124,7 +124,7 @@ Every block is a hand-written SPICE subcircuit built from npn13G2, rsil, rppd an
 
 ## Input device sizing
 
-The input device is sized by current density. `make density` sweeps one npn13G2 emitter (0.07 x 0.9 µm) over collector current at 5.8 GHz with `.sp` and noise, and prints NFmin, the maximum available gain and fT at each corner, then runs lna_sp (S11 and Zin) and lna_iip3 of the chosen network at all four corners. The sweep of 2026-12-23 (`python3 scripts/density.py --corner tt ss_cold ss_hot ff_cold`, doc/density.png) gave:
+The input device is sized by current density. `make density` sweeps one npn13G2 emitter (0.07 x 0.9 µm) over collector current at 5.8 GHz with `.sp` and noise, and prints NFmin, the maximum available gain and fT at each corner, then runs lna_sp (S11 and Zin) and lna_iip3 of the chosen network at all four corners. The sweep of 2026-12-24 (`python3 scripts/density.py --corner tt ss_cold ss_hot ff_cold`, schematic device, doc/density.png) gave:
 
 | Corner | Least NFmin at | NFmin | Peak fT at | Peak fT |
 |---|---|---|---|---|
@@ -133,7 +133,14 @@ The input device is sized by current density. `make density` sweeps one npn13G2 
 | ss_hot | 71.0 µA/unit | 0.46 dB | 1826 µA/unit | 236 GHz |
 | ff_cold | 91.4 µA/unit | 0.18 dB | 2500 µA/unit | 476 GHz |
 
-NFmin stays within 0.05 dB of its least value from 28 to 215 µA per unit at typical. Q1 therefore uses 40 emitter units, with LP at 75 µA per unit (3.0 mA) inside the flat region at every corner, and HL at 200 µA per unit (8.0 mA), below 80% of the density of peak fT at the slowest corner (1460 µA per unit at ss_hot).
+NFmin stays within 0.05 dB of its least value from 28 to 215 µA per unit at typical. Q1 therefore uses 40 emitter units, with LP at 75 µA per unit (3.0 mA) inside the flat region at every corner, and HL at 200 µA per unit (8.0 mA), below 80% of the density of peak fT at the slowest corner (1460 µA per unit at ss_hot). The plot marks both chosen biases, and the same run gives these figures there:
+
+| Corner | NFmin at 75 µA/unit (1.19 mA/µm², LP) | fT at 75 µA/unit | NFmin at 200 µA/unit (3.17 mA/µm², HL) | fT at 200 µA/unit |
+|---|---|---|---|---|
+| tt | 0.30 dB | 76 GHz | 0.34 dB | 151 GHz |
+| ss_cold | 0.34 dB | 83 GHz | 0.40 dB | 160 GHz |
+| ss_hot | 0.46 dB | 56 GHz | 0.53 dB | 112 GHz |
+| ff_cold | 0.18 dB | 111 GHz | 0.20 dB | 220 GHz |
 
 ## Bias and trim
 
