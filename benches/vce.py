@@ -5,10 +5,20 @@ import math
 import os
 import sys
 
-RANGES = {"lp": "vce_range0", "hl": "vce_range1"}
+CASES = {
+    "lp_pair": ("lp", "two tones at -25 dBm each"),
+    "hl_pair": ("hl", "two tones at -25 dBm each"),
+    "hl_tone": ("hl", "one tone at -9 dBm, 5796 MHz"),
+}
 DEVICES = ("q1 q2 q3 q4 q5 q6 q7 qr1 qr2 qf1 qf2 qf3 qf4 qf5 qf6 qt0 qt1 qt2 "
            "qt3a qt3b qp qrc qal qbl qah qbh qc1 qc2 qlo").split()
+BLOCKS = {"q1": "lna", "q2": "lna", "q3": "mixer", "q4": "mixer", "q5": "mixer",
+          "q6": "lo buffer", "q7": "lo buffer"}
 MIN_POINTS = 100
+
+
+def block(device):
+    return BLOCKS.get(device, "bias cell")
 
 
 def parse_wrdata(text):
@@ -51,21 +61,45 @@ def least_device(columns, devices=DEVICES):
     return extreme_device(columns, min, devices)
 
 
+def worst_case(peaks):
+    """The case of the largest peak, from a mapping of case to (device, peak)."""
+    if not peaks:
+        raise ValueError("no cases")
+    case = max(peaks, key=lambda name: peaks[name][1])
+    return case, *peaks[case]
+
+
+def read_cases(folder, cases=CASES):
+    """Columns of every case's waveform file, vce_CASE in folder."""
+    columns = {}
+    for case in cases:
+        with open(os.path.join(folder, f"vce_{case}")) as handle:
+            columns[case] = parse_wrdata(handle.read())
+    return columns
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    overall = -math.inf
-    for range_name, file_name in RANGES.items():
-        with open(os.path.join(folder, file_name)) as handle:
-            columns = parse_wrdata(handle.read())
-        device, peak = worst_device(columns)
+    columns = read_cases(os.environ.get("SIGNOFF_DIR", "."))
+    peaks = {}
+    for case, (range_name, signal) in CASES.items():
+        device, peak = worst_device(columns[case])
+        peaks[case] = (device, peak)
+        print(f"vce_max_{case}_v = {peak:.6g}")
+        print(f"# {range_name}, {signal}: largest {device} ({block(device)}) at {peak:.4g} V")
+
+    for range_name in ("lp", "hl"):
+        cases = [case for case in CASES if CASES[case][0] == range_name]
+        case, device, peak = worst_case({case: peaks[case] for case in cases})
+        floor_device, floor = min((least_device(columns[case]) for case in cases), key=lambda item: item[1])
         print(f"vce_max_{range_name}_v = {peak:.6g}")
-        print(f"vce_q2_{range_name}_v = {max(columns['q2']):.6g}")
-        print(f"# worst device in {range_name}: {device}")
-        device, floor = least_device(columns)
+        print(f"vce_q2_{range_name}_v = {max(max(columns[case]['q2']) for case in cases):.6g}")
         print(f"vce_min_{range_name}_v = {floor:.6g}")
-        print(f"# least device in {range_name}: {device}")
-        overall = max(overall, peak)
-    print(f"vce_max_v = {overall:.6g}")
+        print(f"# least in {range_name}: {floor_device} ({block(floor_device)})")
+
+    case, device, peak = worst_case(peaks)
+    range_name, signal = CASES[case]
+    print(f"# worst: {range_name}, {signal}, {device} ({block(device)})")
+    print(f"vce_max_v = {peak:.6g}")
 
 
 if __name__ == "__main__":

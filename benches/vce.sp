@@ -1,23 +1,45 @@
-vce largest collector-emitter voltage of every hbt group with the largest test input
+vce largest collector-emitter voltage of every hbt group with the largest test input of each range
 .include ../ip/rxfe_coil.spice
 .include harness.inc
-.param vdd=1.6 rng=0 code=6
+.param vdd=1.6 rng=0 code=6 pair=35.566m tone=0
 
 xcore vcclna vcc 0 rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vb vblo bp rxfe_lna_core
 .include frontend.inc
 
-* two tones at -25 dbm each and the lo at -5 dbm, both from 50 ohm
-vtone1 rfsrc mid dc 0 sin(0 35.566m 5.75g)
-vtone2 mid 0 dc 0 sin(0 35.566m 5.85g)
+* rf from 50 ohm: the two-tone pair at -25 dbm each, or one tone at 5796 mhz
+* lo at -5 dbm available
+vtone1 rfsrc mid1 dc 0 sin(0 {pair} 5.75g)
+vtone2 mid1 mid2 dc 0 sin(0 {pair} 5.85g)
+vtone3 mid2 0 dc 0 sin(0 {tone} 5796meg)
 rrf rfsrc rfin 50
 vlo losrc 0 dc 0 sin(0 0.35566 5152meg)
 rlo losrc loin 50
 
+* One transient for each input: the pair in lp, and in hl the pair and the top of the
+* hl compression sweep (-9 dbm, emf 224.40 mv). Files are named range_input, no extension,
+* because ngspice reads a dot after a variable as part of its name.
 .control
 set wr_singlescale
 set wr_vecnames
-foreach r 0 1
-  alterparam rng=$r
+foreach index 0 1 2
+  if $index = 0
+    set case = lp_pair
+    alterparam rng=0
+    alterparam pair=35.566m
+    alterparam tone=0
+  end
+  if $index = 1
+    set case = hl_pair
+    alterparam rng=1
+    alterparam pair=35.566m
+    alterparam tone=0
+  end
+  if $index = 2
+    set case = hl_tone
+    alterparam rng=1
+    alterparam pair=0
+    alterparam tone=224.40m
+  end
   reset
   tran 2p 20n 0 2p
 
@@ -56,7 +78,9 @@ foreach r 0 1
   let qc2 = v(vcc)-v(xcore.xbias.e2)
   let qlo = v(vblo)-v(xcore.xbias.elo)
 
-  wrdata vce_range$r q1 q2 q3 q4 q5 q6 q7 qr1 qr2 qf1 qf2 qf3 qf4 qf5 qf6 qt0 qt1 qt2 qt3a qt3b qp qrc qal qbl qah qbh qc1 qc2 qlo
+  wrdata vce_$case q1 q2 q3 q4 q5 q6 q7 qr1 qr2 qf1 qf2 qf3 qf4 qf5 qf6 qt0 qt1 qt2 qt3a qt3b qp qrc qal qbl qah qbh qc1 qc2 qlo
+  let supply = v(vcc)[0]
+  echo "vce_supply_$case = $&supply"
 end
 .endc
 .end

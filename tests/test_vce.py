@@ -77,24 +77,84 @@ def run_main(folder):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("lp_peak,hl_peak", [(1.3, 1.45), (1.45, 1.3)])
-def test_command_prints_worst_of_both_ranges(tmp_path, lp_peak, hl_peak):
-    low = base_peaks()
-    low["q4"] = lp_peak
-    high = base_peaks()
-    high["q6"] = hl_peak
-    (tmp_path / "vce_range0").write_text(waveform(low))
-    (tmp_path / "vce_range1").write_text(waveform(high))
+def write_cases(folder, peaks_of_case):
+    """One waveform file for each case, with the named devices raised above a 1 V floor."""
+    for case in vce.CASES:
+        peaks = base_peaks()
+        peaks.update(peaks_of_case.get(case, {}))
+        (folder / f"vce_{case}").write_text(waveform(peaks))
+
+
+def figures_of(result):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+
+
+def worst_line(result):
+    return next(line for line in result.stdout.splitlines() if line.startswith("# worst:"))
+
+
+def test_command_known_answer(tmp_path):
+    write_cases(tmp_path, {"lp_pair": {"q4": 1.3}, "hl_pair": {"q6": 1.45}, "hl_tone": {"q2": 1.52}})
     result = run_main(tmp_path)
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert math.isclose(float(figures["vce_max_lp_v"]), lp_peak, rel_tol=1e-5)
-    assert math.isclose(float(figures["vce_max_hl_v"]), hl_peak, rel_tol=1e-5)
-    assert math.isclose(float(figures["vce_max_v"]), 1.45, rel_tol=1e-5)
+    figures = figures_of(result)
+    assert figures["vce_max_lp_pair_v"] == pytest.approx(1.3, rel=1e-5)
+    assert figures["vce_max_hl_pair_v"] == pytest.approx(1.45, rel=1e-5)
+    assert figures["vce_max_hl_tone_v"] == pytest.approx(1.52, rel=1e-5)
+    assert figures["vce_max_lp_v"] == pytest.approx(1.3, rel=1e-5)
+    assert figures["vce_max_hl_v"] == pytest.approx(1.52, rel=1e-5)
+    assert figures["vce_q2_hl_v"] == pytest.approx(1.52, rel=1e-5)
+    assert figures["vce_max_v"] == pytest.approx(1.52, rel=1e-5)
+    assert worst_line(result) == "# worst: hl, one tone at -9 dBm, 5796 MHz, q2 (lna)"
 
 
-def test_command_fails_on_missing_range(tmp_path):
+@pytest.mark.parametrize("high,low", [("lp_pair", "hl_tone"), ("hl_tone", "lp_pair"),
+                                      ("hl_pair", "hl_tone"), ("hl_tone", "hl_pair")])
+def test_command_takes_the_worst_case_in_either_order(tmp_path, high, low):
+    write_cases(tmp_path, {high: {"q7": 1.58}, low: {"qlo": 1.41}})
+    result = run_main(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert figures["vce_max_v"] == pytest.approx(1.58, rel=1e-5)
+    assert figures[f"vce_max_{high}_v"] == pytest.approx(1.58, rel=1e-5)
+    assert figures[f"vce_max_{low}_v"] == pytest.approx(1.41, rel=1e-5)
+    range_name, signal = vce.CASES[high]
+    assert worst_line(result) == f"# worst: {range_name}, {signal}, q7 (lo buffer)"
+
+
+@pytest.mark.parametrize("first,second", [("hl_pair", "hl_tone"), ("hl_tone", "hl_pair")])
+def test_worst_case_in_either_order(first, second):
+    name, device, peak = vce.worst_case({first: ("q1", 1.2), second: ("qal", 1.5)})
+    assert (name, device, peak) == (second, "qal", 1.5)
+
+
+def test_worst_case_of_nothing_fails():
+    with pytest.raises(ValueError):
+        vce.worst_case({})
+
+
+@pytest.mark.parametrize("case", list(vce.CASES))
+def test_command_fails_on_missing_case(tmp_path, case):
+    write_cases(tmp_path, {})
+    (tmp_path / f"vce_{case}").unlink()
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert "vce_max_v" not in result.stdout
+
+
+def test_command_fails_on_garbled_case(tmp_path):
+    write_cases(tmp_path, {})
+    path = tmp_path / "vce_hl_tone"
+    path.write_text(path.read_text().replace("1.000000e+00", "1.0e+0x", 1))
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert "vce_max_v" not in result.stdout
+
+
+def test_command_fails_on_old_file_names(tmp_path):
     (tmp_path / "vce_range0").write_text(waveform(base_peaks()))
+    (tmp_path / "vce_range1").write_text(waveform(base_peaks()))
     result = run_main(tmp_path)
     assert result.returncode != 0
     assert "vce_max_v" not in result.stdout
