@@ -49,9 +49,11 @@ def compression_point(points):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     log = folder / "run.log"
-    small_signal, p1db = compression_point(parse_points(log.read_text()))
+    points = parse_points(log.read_text())
+    small_signal, p1db = compression_point(points)
     print(f"small_signal_gain_db = {small_signal:.4f}")
     print(f"p1db_in_dbm = {p1db:.4f}")
+    print(f"top_level_dbm = {points[-1][0]:.1f}")
 
 
 if __name__ == "__main__":

@@ -17,10 +17,17 @@ bdftc dftc 0 v=(v(ifp)-v(ifn))*cos(2*pi*644meg*time)
 bdfts dfts 0 v=(v(ifp)-v(ifn))*sin(2*pi*644meg*time)
 .save v(dftc) v(dfts)
 
+* Each range sweeps up to its largest test input, -25 dbm in lp and -9 dbm in hl,
+* with 1 dB steps about its compression point.
 * Each level prints one line for benches/compression.py. A failed measure keeps
 * its old value, so each level starts from a cleared plot and a sentinel.
 .control
-foreach level -40 -34 -30 -27 -24 -21 -18 -15 -12 -9
+if @vrange[dc] > 0
+  set levels = ( -40 -30 -25 -23 -22 -21 -20 -19 -18 -17 -15 -12 -9 )
+else
+  set levels = ( -40 -37 -35 -34 -33 -32 -31 -30 -28 -26 -25 )
+end
+foreach level $levels
   let available = 10^($level/10)/1000
   let emf = sqrt(400*available)
   alterparam amp = $&emf

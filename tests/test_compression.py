@@ -10,6 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import compression  # noqa: E402
 
 LEVELS = (-40, -34, -30, -27, -24, -21, -18, -15, -12, -9)
+LP_LEVELS = (-40, -37, -35, -34, -33, -32, -31, -30, -28, -26, -25)
+HL_LEVELS = (-40, -30, -25, -23, -22, -21, -20, -19, -18, -17, -15, -12, -9)
 
 
 def amplitude_mv(level, gain_db):
@@ -18,9 +20,9 @@ def amplitude_mv(level, gain_db):
     return math.sqrt(2 * power_w * 1000) * 1000
 
 
-def curve(gain_db, knee, slope=0.5):
+def curve(gain_db, knee, slope=0.5, levels=LEVELS):
     """Flat gain up to knee, then falling by slope dB per dB: the 1 dB point lies at knee + 1/slope."""
-    return [(level, amplitude_mv(level, gain_db - max(0.0, level - knee) * slope)) for level in LEVELS]
+    return [(level, amplitude_mv(level, gain_db - max(0.0, level - knee) * slope)) for level in levels]
 
 
 def text(points):
@@ -80,6 +82,32 @@ def test_script_prints_both_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "p1db_in_dbm = -28.0000" in result.stdout
     assert "small_signal_gain_db = 18.0000" in result.stdout
+    assert "top_level_dbm = -9.0" in result.stdout
+
+
+@pytest.mark.parametrize("levels,gain,knee,slope,p1db", [
+    (LP_LEVELS, 24.9, -34.9, 0.5, -32.9),
+    (HL_LEVELS, 13.2, -21.2, 0.5, -19.2),
+], ids=["lp", "hl"])
+def test_each_range_finds_its_point_within_its_own_levels(tmp_path, levels, gain, knee, slope, p1db):
+    (tmp_path / "run.log").write_text(text(curve(gain, knee, slope, levels)))
+    result = run_post(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert f"p1db_in_dbm = {p1db:.4f}" in result.stdout
+    assert f"small_signal_gain_db = {gain:.4f}" in result.stdout
+    assert f"top_level_dbm = {levels[-1]:.1f}" in result.stdout
+
+
+def test_lp_levels_of_the_deck_stop_at_the_largest_test_input():
+    deck = (ROOT / "benches" / "compression.sp").read_text()
+    lists = [line.split("(")[1].split(")")[0].split() for line in deck.splitlines() if "set levels" in line]
+    high, low = [[float(level) for level in levels] for levels in lists]
+
+    assert low == list(LP_LEVELS) and max(low) == -25
+    assert high == list(HL_LEVELS) and max(high) == -9
+    for levels, p1db in ((low, -32.9), (high, -19.2)):
+        assert sum(1 for level in levels if abs(level - p1db) <= 2) >= 4
 
 
 def test_missing_log_fails(tmp_path):
