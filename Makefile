@@ -8,7 +8,7 @@ CROSSINGS := ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_hot_high
 GDS := build/gds/rxfe_lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: deps test chain density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot clean
+.PHONY: deps test chain density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot vce-limit clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -103,6 +103,12 @@ flow:
 # mixer noise figure estimate from .noise with the switch pair frozen, both ranges at typical
 mixer-noise: layout
 	$(SIGNOFF) sim $(RECORDS) mixer_noise --corner tt --at rng=0,1 --out build/records/mixer-noise
+
+# rf level at which the largest hbt vce reaches 1.6 V, one tone with the lo on, both ranges at 1.6 V
+vce-limit: layout
+	for corner in tt ff_cold; do \
+		$(SIGNOFF) sim $(RECORDS) vce_limit --corner $$corner --at vdd=1.6 --out build/records/vce-limit/$$corner || exit 1; \
+	done
 
 # lp conversion gain at both band edges and the centre at -40, 27 and 85 C, into doc/gain_band_temp.png
 gain-plot: deps layout
