@@ -20,6 +20,8 @@ def parse_points(text, devices=DEVICES):
     """Peaks by range, level and device, from the deck's vce_limit_point lines."""
     peaks = {}
     for line in text.splitlines():
+        if line.startswith("vce_limit_failed"):
+            raise ValueError(f"transient stopped short: '{line.strip()}'")
         if not line.startswith("vce_limit_point"):
             continue
         match = POINT.match(line)

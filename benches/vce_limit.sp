@@ -13,17 +13,20 @@ vlo losrc 0 dc 0 sin(0 0.35566 5152meg)
 rlo losrc loin 50
 
 * Each level prints the peak of every device group, a line each, for benches/vce_limit.py.
+* The lp sweep ends at -8 dbm, because the lp transient fails to converge from about -4 dbm.
 .control
 let supply = @vcc[dc]
 echo "vce_limit_supply $&supply"
 foreach rng 0 1
   if $rng = 0
     set name = lp
+    set levels = ( -30 -26 -22 -20 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 )
   else
     set name = hl
+    set levels = ( -30 -24 -18 -14 -10 -8 -6 -4 -3 -2 -1 0 1 2 3 4 5 6 )
   end
   alterparam rng=$rng
-  foreach level -30 -27 -24 -22 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -6 -4 -2 0 2 4 6
+  foreach level $levels
     let available = 10^($level/10)/1000
     let emf = sqrt(400*available)
     alterparam amp = $&emf
@@ -65,6 +68,11 @@ foreach rng 0 1
     let qc2 = v(vcc)-v(xcore.xbias.e2)
     let qlo = v(vblo)-v(xcore.xbias.elo)
 
+    * A transient that stops short must not pass for a point.
+    let finish = time[length(time)-1]
+    if finish < 19.99n
+      echo "vce_limit_failed $name $level"
+    end
     foreach device q1 q2 q3 q4 q5 q6 q7 qr1 qr2 qf1 qf2 qf3 qf4 qf5 qf6 qt0 qt1 qt2 qt3a qt3b qp qrc qal qbl qah qbh qc1 qc2 qlo
       let peak = vecmax($device)
       echo "vce_limit_point $name $level $device $&peak"

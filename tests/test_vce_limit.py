@@ -108,3 +108,13 @@ def test_garbled_log_fails(tmp_path, spoil):
 
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_transient_stopped_short_fails(tmp_path):
+    text = log().replace("vce_limit_point hl -11 q1 1\n", "vce_limit_failed hl -11\nvce_limit_point hl -11 q1 1\n", 1)
+    (tmp_path / "run.log").write_text(text)
+    result = run_post(tmp_path)
+
+    assert result.returncode != 0
+    assert "stopped short" in result.stderr
+    assert " = " not in result.stdout
