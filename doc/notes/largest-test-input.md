@@ -44,7 +44,7 @@ Largest collector-emitter voltage at 1.6 V (`signoff sim signoff/rxfe.toml vce -
 | ff_cold | 1.522 V | 1.383 V | 1.489 V | 1.522 V | LP pair, Q6 (LO buffer) |
 | ff_wcs_cold | 1.569 V | 1.383 V | 1.473 V | 1.569 V | LP pair, Q6 (LO buffer) |
 
-Q2 peaks at 1.27 V in LP and 1.15 V in HL over these runs, so the LO buffer pair sets the figure.
+Q2 peaks at 1.27 V in LP and 1.15 V in HL over these runs, so the LO buffer pair sets the figure. At the other crossings (`signoff sim benches/records.toml vce --corner C`, same commit) vce_max_v is 1.392 V at ff_hot_low, 1.503 V at ss_bcs_cold, 1.425 V at ss_bcs_hot and 1.392 V at ff_hot_high, each from the LP pair, and the HL tone reads at most 1.488 V (ss_bcs_cold).
 
 RF level at which the first HBT group reaches 1.6 V, one tone at 5796 MHz at 1.6 V (`make vce-limit`, commit 50c7680):
 
