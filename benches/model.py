@@ -33,7 +33,9 @@ EMF_V = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (RF_DBM / 10))
 # lna two-tone level, emf amplitude of each tone (-36 dBm available)
 TONE_V = 0.010
 TONES = (5.75e9, 5.85e9)
-INTERCEPT_CODES = (0, CODE_REF, 15)
+
+# codes of the two-tone, mixer and chain runs: both ends of the trim span and the reference
+BLOCK_CODES = (0, CODE_REF, 15)
 
 # mixer drive: the lna's open-circuit voltage at the chain's input level, and 8 dB more, near compression
 MIXER_LARGE = 2.5
@@ -305,7 +307,7 @@ def lna_intercept(folder, header, netlist, vdd, name, code):
 
 
 # mixer with lo buffer, driven from the lna's norton equivalent, bias voltages from the core's operating point
-def mixer(folder, header, netlist, vdd, name, level, point, thevenin):
+def mixer(folder, header, netlist, vdd, name, code, level, point, thevenin):
     start, stop = IF_WINDOW
     body = "\n".join([
         "vcc vcc 0 {vdd}",
@@ -324,13 +326,14 @@ def mixer(folder, header, netlist, vdd, name, level, point, thevenin):
         IF_BIN.format(fif=f"{F_IF:g}", start=f"{start:.6g}", stop=f"{stop:.6g}"),
         TRAN,
     ])
-    output, log = simulate(folder, f"mixer_{name}_{level * 1e3:.1f}mv", deck(f"mixer_{name}", header, netlist, vdd, body))
+    tag = f"mixer_{name}_{code}_{level * 1e3:.1f}mv"
+    output, log = simulate(folder, tag, deck(tag, header, netlist, vdd, body))
     found = mp.figures(output, ["if_amp", "ivcc"], log)
     return found["if_amp"], -found["ivcc"] * 1e3
 
 
 # the transistor chain that the model is compared with
-def chain(folder, header, netlist, vdd, name):
+def chain(folder, header, netlist, vdd, name, code):
     start, stop = IF_WINDOW
     body = "\n".join([
         SUPPLIES,
@@ -344,9 +347,10 @@ def chain(folder, header, netlist, vdd, name):
         IF_BIN.format(fif=f"{F_IF:g}", start=f"{start:.6g}", stop=f"{stop:.6g}"),
         TRAN,
     ])
-    text = deck(f"chain_{name}", header, netlist, vdd, body).replace(
-        f"rng=0 code={CODE_REF}", f"rng={RANGE_PIN[name]} code={CODE_REF}")
-    output, log = simulate(folder, f"chain_{name}", text)
+    tag = f"chain_{name}_{code}"
+    text = deck(tag, header, netlist, vdd, body).replace(
+        f"rng=0 code={CODE_REF}", f"rng={RANGE_PIN[name]} code={code}")
+    output, log = simulate(folder, tag, text)
     found = mp.figures(output, ["if_amp"], log)
     return 10 * math.log10(found["if_amp"] ** 2 / 2 / 1000 / 1e-3) - RF_DBM
 
@@ -374,58 +378,87 @@ def run_model(binary, folder, parameters, codes, tag):
     return mp.figures(result.stdout, names, log)
 
 
+def range_parameters(name, points, thevenin, intercepts, mixers, levels):
+    """One range's model parameters from the block runs, figures at the reference code and slopes over the codes."""
+    currents = {code: points[name, code]["i_lna"] for code in mp.CODES}
+    gains = {code: mp.gain_db(thevenin[name, code]["gain"], 1) for code in mp.CODES}
+    noise = {code: mp.nf_db(points[name, code]["inoise"], SOURCE_OHM) for code in mp.CODES}
+    block_currents = {code: currents[code] * 1e3 for code in BLOCK_CODES}
+    other, mixer_gain, mixer_vip3_v = {}, {}, {}
+    for code in BLOCK_CODES:
+        small, large = levels[name, code]
+        gain, intercept = mp.compression_fit(small, mixers[name, code, small][0], large, mixers[name, code, large][0])
+        mixer_gain[code] = mp.gain_db(gain, 1)
+        mixer_vip3_v[code] = intercept
+        other[code] = points[name, code]["i_core"] * 1e3 + mixers[name, code, small][1]
+    return {
+        "i_other_ma": other[CODE_REF],
+        "i_other_slope": mp.current_slope(block_currents, other, CODE_REF),
+        "lna_gain_db": gains[CODE_REF],
+        "lna_gain_slope": mp.slope(currents, gains, CODE_REF),
+        "lna_iip3_dbm": intercepts[name, CODE_REF],
+        "lna_iip3_slope": mp.slope(block_currents, {code: intercepts[name, code] for code in BLOCK_CODES}, CODE_REF),
+        "nf_db": noise[CODE_REF],
+        "nf_slope": mp.slope(currents, noise, CODE_REF),
+        "mixer_gain_db": mixer_gain[CODE_REF],
+        "mixer_gain_slope": mp.slope(block_currents, mixer_gain, CODE_REF),
+        "mixer_vip3_v": mixer_vip3_v[CODE_REF],
+        "mixer_vip3_slope": mp.intercept_slope(block_currents, mixer_vip3_v, CODE_REF),
+    }
+
+
+def compare(model, chain):
+    """Printed lines of the model against the chain at each range and code, and the worst difference."""
+    error, worst = mp.gain_error(model, chain)
+    lines = []
+    for name, code in sorted(chain, key=lambda point: (mp.RANGES.index(point[0]), point[1])):
+        lines += [f"chain_{name}_code{code}_gain_db = {chain[name, code]:.4f}",
+                  f"model_{name}_code{code}_gain_db = {model[name, code]:.4f}",
+                  f"difference_{name}_code{code}_db = {model[name, code] - chain[name, code]:.4f}"]
+    return lines + [f"gain_error_db = {error:.4f}", f"# worst: {worst[0]} code {worst[1]}"]
+
+
 def main():
     folder, header, netlist, vdd, temp = environment()
     folder.mkdir(parents=True, exist_ok=True)
     jobs = int(os.environ.get("MODEL_JOBS", "2"))
+    if jobs < 1:
+        fail(f"MODEL_JOBS must be at least 1, not {jobs}")
 
     # block runs: the lna first, because the mixer takes its bias voltages and source impedance
     points = lna_sweep(folder, header, netlist, vdd)
     thevenin = lna_thevenin(folder, header, netlist, vdd)
-    levels = {name: (thevenin[name, CODE_REF]["gain"] * EMF_V / 2,
-                     MIXER_LARGE * thevenin[name, CODE_REF]["gain"] * EMF_V / 2) for name in mp.RANGES}
+    compared = [(name, code) for name in mp.RANGES for code in BLOCK_CODES]
+    levels = {key: (thevenin[key]["gain"] * EMF_V / 2, MIXER_LARGE * thevenin[key]["gain"] * EMF_V / 2)
+              for key in compared}
+
+    # longest runs first, so the pool does not end on a chain
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        intercepts = {(name, code): pool.submit(lna_intercept, folder, header, netlist, vdd, name, code)
-                      for name in mp.RANGES for code in INTERCEPT_CODES}
-        mixers = {(name, level): pool.submit(mixer, folder, header, netlist, vdd, name, level,
-                                             points[name, CODE_REF], thevenin[name, CODE_REF])
-                  for name in mp.RANGES for level in levels[name]}
-        chains = {name: pool.submit(chain, folder, header, netlist, vdd, name) for name in mp.RANGES}
+        chains = {key: pool.submit(chain, folder, header, netlist, vdd, *key) for key in compared}
+        intercepts = {key: pool.submit(lna_intercept, folder, header, netlist, vdd, *key) for key in compared}
+        mixers = {(*key, level): pool.submit(mixer, folder, header, netlist, vdd, *key, level, points[key],
+                                             thevenin[key])
+                  for key in compared for level in levels[key]}
+        chains = {key: future.result() for key, future in chains.items()}
         intercepts = {key: future.result() for key, future in intercepts.items()}
         mixers = {key: future.result() for key, future in mixers.items()}
-        chains = {name: future.result() for name, future in chains.items()}
 
     # parameters
     values = {"code_ref": CODE_REF, "i_lna": {}}
     for name in mp.RANGES:
-        currents = {code: points[name, code]["i_lna"] for code in mp.CODES}
-        gains = {code: mp.gain_db(thevenin[name, code]["gain"], 1) for code in mp.CODES}
-        noise = {code: mp.nf_db(points[name, code]["inoise"], SOURCE_OHM) for code in mp.CODES}
-        small, large = levels[name]
-        mixer_gain, mixer_vip3 = mp.compression_fit(small, mixers[name, small][0], large, mixers[name, large][0])
-        values[name] = {
-            "i_other_ma": points[name, CODE_REF]["i_core"] * 1e3 + mixers[name, small][1],
-            "lna_gain_db": gains[CODE_REF],
-            "lna_gain_slope": mp.slope(currents, gains, CODE_REF),
-            "lna_iip3_dbm": intercepts[name, CODE_REF],
-            "lna_iip3_slope": mp.slope({code: currents[code] for code in INTERCEPT_CODES},
-                                       {code: intercepts[name, code] for code in INTERCEPT_CODES}, CODE_REF),
-            "nf_db": noise[CODE_REF],
-            "nf_slope": mp.slope(currents, noise, CODE_REF),
-            "mixer_gain_db": mp.gain_db(mixer_gain, 1),
-            "mixer_vip3_v": mixer_vip3,
-        }
-        values["i_lna"][name] = {code: current * 1e3 for code, current in currents.items()}
+        values[name] = range_parameters(name, points, thevenin, intercepts, mixers, levels)
+        values["i_lna"][name] = {code: points[name, code]["i_lna"] * 1e3 for code in mp.CODES}
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     parameters = folder / "model_params.txt"
     mp.write(parameters, values, f"model parameters at corner {corner}, {temp:g} C, {vdd:g} V\n"
              "generated by benches/model.py from the block runs of the model bench;\n"
              "make model-params copies the file of the typical corner to model/params_tt.txt")
 
-    # the model against the chain at the reference code
+    # the model against the chain at each compared code
     binary = compile_model(folder)
-    model = run_model(binary, folder, parameters, {name: CODE_REF for name in mp.RANGES}, "reference")
-    error, worst = mp.gain_error({name: model[f"model_{name}_gain_db"] for name in mp.RANGES}, chains)
+    model = {code: run_model(binary, folder, parameters, {name: code for name in mp.RANGES}, f"code{code}")
+             for code in BLOCK_CODES}
+    model_gains = {(name, code): model[code][f"model_{name}_gain_db"] for name, code in compared}
 
     # the model at the codes that the production trim holds
     held = {name: search.nearest_code({code: points[name, code]["i_trim"] * 1e3 for code in mp.CODES}, target)
@@ -433,11 +466,10 @@ def main():
     trimmed = run_model(binary, folder, parameters, held, "trimmed")
 
     for name in mp.RANGES:
-        print(f"chain_{name}_gain_db = {chains[name]:.4f}")
+        print(f"chain_{name}_gain_db = {chains[name, CODE_REF]:.4f}")
         for figure in ("gain_db", "i_lna_ma", "i_total_ma", "iip3_dbm", "nf_db"):
-            print(f"model_{name}_{figure} = {model[f'model_{name}_{figure}']:.4f}")
-    print(f"gain_error_db = {error:.4f}")
-    print(f"# worst range: {worst}")
+            print(f"model_{name}_{figure} = {model[CODE_REF][f'model_{name}_{figure}']:.4f}")
+    print("\n".join(compare(model_gains, chains)))
     for name in mp.RANGES:
         print(f"trimmed_{name}_code = {held[name]}")
         for figure in ("gain_db", "i_lna_ma", "i_total_ma", "iip3_dbm", "nf_db"):

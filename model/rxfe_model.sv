@@ -16,11 +16,12 @@ module rxfe_model #(parameter string PARAMS = "") (
     localparam real LoadOhm = 1000.0;
     localparam int Ranges = 2;
     localparam int Codes = 16;
-    localparam int Scalars = 9;
+    localparam int Scalars = 12;
 
     // per range: reference code figures and their slopes against the code's current
     typedef enum int {
-        IOther, LnaGain, LnaGainSlope, LnaIip3, LnaIip3Slope, Nf, NfSlope, MixerGain, MixerVip3
+        IOther, IOtherSlope, LnaGain, LnaGainSlope, LnaIip3, LnaIip3Slope, Nf, NfSlope,
+        MixerGain, MixerGainSlope, MixerVip3, MixerVip3Slope
     } scalar_t;
 
     real i_code [Ranges][Codes];
@@ -35,11 +36,16 @@ module rxfe_model #(parameter string PARAMS = "") (
         return -1;
     endfunction
 
+    function automatic string scalar_name(int index);
+        string names [Scalars] = '{"i_other_ma", "i_other_slope", "lna_gain_db", "lna_gain_slope",
+                                   "lna_iip3_dbm", "lna_iip3_slope", "nf_db", "nf_slope", "mixer_gain_db",
+                                   "mixer_gain_slope", "mixer_vip3_v", "mixer_vip3_slope"};
+        return names[index];
+    endfunction
+
     function automatic int scalar_index(string name);
-        string names [Scalars] = '{"i_other_ma", "lna_gain_db", "lna_gain_slope", "lna_iip3_dbm",
-                                   "lna_iip3_slope", "nf_db", "nf_slope", "mixer_gain_db", "mixer_vip3_v"};
         for (int index = 0; index < Scalars; index++)
-            if (name == names[index])
+            if (name == scalar_name(index))
                 return index;
         return -1;
     endfunction
@@ -113,7 +119,7 @@ module rxfe_model #(parameter string PARAMS = "") (
                 $fatal(1, "rxfe_model: %s has no trim current for range %0d code %0d", path, r, c);
         foreach (seen_scalar[r, s])
             if (!seen_scalar[r][s])
-                $fatal(1, "rxfe_model: %s lacks figure %0d of range %0d", path, s, r);
+                $fatal(1, "rxfe_model: %s has no %s_%s", path, r ? "hl" : "lp", scalar_name(s));
         ready = 1;
     end
 
@@ -132,32 +138,37 @@ module rxfe_model #(parameter string PARAMS = "") (
 
     always @* begin : equations
         int r;
-        real current_db, lna_gain, v_in, v_in_ip3, v_lna, v_mix;
+        real i_ref, current_db, lna_gain, mixer_gain, mixer_vip3, v_in, v_in_ip3, v_lna, v_mix;
 
         if (ready && !$isunknown(range_sel) && !$isunknown(trim)) begin
             r = range_sel;
 
             // trim dac: the swept vcclna current of the code
             i_lna_ma = i_code[r][trim];
-            i_total_ma = i_lna_ma + scalar[r][IOther];
+            i_ref = i_code[r][code_ref];
 
-            // lna figures follow the code's current from those at the reference code
-            current_db = db(i_lna_ma / i_code[r][code_ref]);
+            // the mixer's and bias cell's currents follow vb, and so the code
+            i_total_ma = i_lna_ma + scalar[r][IOther] + scalar[r][IOtherSlope] * (i_lna_ma - i_ref);
+
+            // both stages follow the code's current from their figures at the reference code
+            current_db = db(i_lna_ma / i_ref);
             lna_gain = scalar[r][LnaGain] + scalar[r][LnaGainSlope] * current_db;
             iip3_dbm = scalar[r][LnaIip3] + scalar[r][LnaIip3Slope] * current_db;
             nf_db = scalar[r][Nf] + scalar[r][NfSlope] * current_db;
+            mixer_gain = scalar[r][MixerGain] + scalar[r][MixerGainSlope] * current_db;
+            mixer_vip3 = scalar[r][MixerVip3] * undb(scalar[r][MixerVip3Slope] * current_db);
 
             // lna open-circuit gain from the available input voltage, mixer gain from that
             // open-circuit voltage to the differential if, so the power gain carries the ratio
             // of source to load
-            gain_db = lna_gain + scalar[r][MixerGain] + 10.0 * $log10(SourceOhm / LoadOhm);
+            gain_db = lna_gain + mixer_gain + 10.0 * $log10(SourceOhm / LoadOhm);
 
             // large signal: each stage limits smoothly at its own intercept
             v_in = $sqrt(2.0 * SourceOhm * 1.0e-3 * 10.0 ** (rf_dbm / 10.0));
             v_in_ip3 = $sqrt(2.0 * SourceOhm * 1.0e-3 * 10.0 ** (iip3_dbm / 10.0));
             v_lna = undb(lna_gain) * compress(v_in, v_in_ip3);
-            v_mix = compress(v_lna, scalar[r][MixerVip3]);
-            if_amp_v = undb(scalar[r][MixerGain]) * v_mix;
+            v_mix = compress(v_lna, mixer_vip3);
+            if_amp_v = undb(mixer_gain) * v_mix;
         end else begin
             i_lna_ma = 0.0 / 0.0;
             i_total_ma = 0.0 / 0.0;

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim_search import CODES, TARGETS_MA, number  # noqa: E402,F401
 
 RANGES = tuple(TARGETS_MA)
-SCALARS = ("i_other_ma", "lna_gain_db", "lna_gain_slope", "lna_iip3_dbm", "lna_iip3_slope",
-           "nf_db", "nf_slope", "mixer_gain_db", "mixer_vip3_v")
+SCALARS = ("i_other_ma", "i_other_slope", "lna_gain_db", "lna_gain_slope", "lna_iip3_dbm", "lna_iip3_slope",
+           "nf_db", "nf_slope", "mixer_gain_db", "mixer_gain_slope", "mixer_vip3_v", "mixer_vip3_slope")
 
 # a mixer that shows no compression between its two levels gets this intercept
 NO_COMPRESSION_V = 1.0e3
@@ -47,6 +47,29 @@ def slope(currents, values, code_ref):
     if spread <= 0:
         raise ValueError("the currents of the codes do not differ")
     return sum(x[code] * (values[code] - values[code_ref]) for code in currents if code != code_ref) / spread
+
+
+def current_slope(currents, values, code_ref):
+    """Least-squares slope of a figure against the current itself, through the reference code."""
+    if set(currents) != set(values) or code_ref not in currents or len(currents) < 2:
+        raise ValueError("a slope needs the reference code and one more, with a current for each")
+    x = {code: currents[code] - currents[code_ref] for code in currents}
+    spread = sum(x[code] ** 2 for code in currents if code != code_ref)
+    if spread <= 0:
+        raise ValueError("the currents of the codes do not differ")
+    return sum(x[code] * (values[code] - values[code_ref]) for code in currents if code != code_ref) / spread
+
+
+def intercept_slope(currents, intercepts, code_ref):
+    """Slope of 20 log10 of an intercept amplitude against 20 log10 of the current, through the reference code.
+
+    A code whose block run shows no compression has no measured intercept and is left out, and the
+    slope is zero unless the reference code and one more were measured."""
+    measured = {code for code, value in intercepts.items() if value < NO_COMPRESSION_V}
+    if code_ref not in measured or len(measured) < 2:
+        return 0.0
+    return slope({code: currents[code] for code in measured},
+                 {code: gain_db(intercepts[code], 1) for code in measured}, code_ref)
 
 
 def gain_db(out_amplitude, in_amplitude):
@@ -87,10 +110,10 @@ def nf_db(inoise_v, source_ohm=50.0):
 
 
 def gain_error(model, chain):
-    """The worse absolute difference over the ranges, with the range that gave it."""
+    """The worst absolute difference over the points (range and code), with the point that gave it."""
     if set(model) != set(chain) or not model:
-        raise ValueError(f"ranges differ: model {sorted(model)}, chain {sorted(chain)}")
-    errors = {name: abs(model[name] - chain[name]) for name in model}
+        raise ValueError(f"points differ: model {sorted(model)}, chain {sorted(chain)}")
+    errors = {point: abs(model[point] - chain[point]) for point in model}
     worst = max(errors, key=errors.get)
     return errors[worst], worst
 

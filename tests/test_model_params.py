@@ -70,11 +70,47 @@ def test_nf_of_noise_equal_to_the_source_is_3_db():
         mp.nf_db(0.0)
 
 
-def test_gain_error_picks_the_worse_range_in_both_orders():
-    assert mp.gain_error({"lp": 24.0, "hl": 13.0}, {"lp": 24.4, "hl": 13.1}) == (pytest.approx(0.4), "lp")
-    assert mp.gain_error({"lp": 24.0, "hl": 13.0}, {"lp": 24.1, "hl": 12.4}) == (pytest.approx(0.6), "hl")
+def test_current_slope_known_answer_and_sign():
+    currents = {0: 2.0, 6: 3.0, 15: 4.0}
+    rising = {code: 7.5 + 0.8 * (current - 3.0) for code, current in currents.items()}
+    falling = {code: 7.5 - 0.3 * (current - 3.0) for code, current in currents.items()}
+    assert mp.current_slope(currents, rising, 6) == pytest.approx(0.8, abs=1e-12)
+    assert mp.current_slope(currents, falling, 6) == pytest.approx(-0.3, abs=1e-12)
+    # a figure that doubles with the current is no unit slope in decibels
+    doubled = {code: 2 * current for code, current in currents.items()}
+    assert mp.current_slope(currents, doubled, 6) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_current_slope_needs_the_reference_and_distinct_currents():
     with pytest.raises(ValueError):
-        mp.gain_error({"lp": 24.0}, {"lp": 24.1, "hl": 12.4})
+        mp.current_slope({0: 2.0, 15: 4.0}, {0: 1.0, 15: 2.0}, 6)
+    with pytest.raises(ValueError):
+        mp.current_slope({0: 3.0, 6: 3.0}, {0: 1.0, 6: 2.0}, 6)
+    with pytest.raises(ValueError):
+        mp.current_slope({0: 2.0, 6: 3.0}, {0: 1.0, 15: 2.0}, 6)
+
+
+def points(lp_low, lp_high, hl_low, hl_high):
+    return {("lp", 0): lp_low, ("lp", 6): 24.0, ("lp", 15): lp_high,
+            ("hl", 0): hl_low, ("hl", 6): 13.0, ("hl", 15): hl_high}
+
+
+def test_gain_error_picks_the_worst_point_in_both_orders():
+    model = points(22.0, 26.0, 12.0, 14.0)
+    assert mp.gain_error(model, points(22.3, 26.7, 12.1, 14.0)) == (pytest.approx(0.7), ("lp", 15))
+    assert mp.gain_error(model, points(22.7, 26.3, 12.1, 14.0)) == (pytest.approx(0.7), ("lp", 0))
+    assert mp.gain_error(model, points(22.1, 26.1, 11.4, 14.2)) == (pytest.approx(0.6), ("hl", 0))
+    assert mp.gain_error(model, points(22.1, 26.1, 12.2, 13.4)) == (pytest.approx(0.6), ("hl", 15))
+
+
+def test_gain_error_needs_the_same_points():
+    model = points(22.0, 26.0, 12.0, 14.0)
+    chain = points(22.0, 26.0, 12.0, 14.0)
+    del chain["hl", 15]
+    with pytest.raises(ValueError):
+        mp.gain_error(model, chain)
+    with pytest.raises(ValueError):
+        mp.gain_error({}, {})
 
 
 def parameters():
@@ -91,11 +127,14 @@ def test_write_and_read_round_trip(tmp_path):
     again = mp.read(path)
     assert again["code_ref"] == 6
     assert again["i_lna"]["hl"][15] == pytest.approx(8.0)
-    assert again["hl"]["mixer_vip3_v"] == pytest.approx(19.0)
+    assert again["hl"]["mixer_vip3_v"] == pytest.approx(21.0)
+    assert again["lp"]["mixer_gain_slope"] == pytest.approx(10.0)
+    assert again["hl"]["i_other_slope"] == pytest.approx(12.0)
 
 
-@pytest.mark.parametrize("change", [("lp_nf_db 6", "lp_nf_db six"), ("code_ref 6\n", ""),
-                                    ("i_lna_hl_15 8\n", ""), ("lp_nf_db 6", "lp_nf_db 6 7")])
+@pytest.mark.parametrize("change", [("lp_nf_db 7", "lp_nf_db six"), ("code_ref 6\n", ""),
+                                    ("i_lna_hl_15 8\n", ""), ("lp_nf_db 7", "lp_nf_db 7 8"),
+                                    ("hl_mixer_gain_slope 20\n", ""), ("lp_i_other_slope 2", "lp_i_other_slop 2")])
 def test_read_garbled_or_short_fails(tmp_path, change):
     path = tmp_path / "params.txt"
     mp.write(path, parameters(), "made for a test")
@@ -104,3 +143,21 @@ def test_read_garbled_or_short_fails(tmp_path, change):
     path.write_text(text.replace(change[0], change[1]))
     with pytest.raises(ValueError):
         mp.read(path)
+
+
+def test_intercept_slope_known_answer_and_sign():
+    currents = {0: 2.0, 6: 3.0, 15: 4.0}
+    falling = {code: 0.12 * (current / 3.0) ** -1.5 for code, current in currents.items()}
+    rising = {code: 0.3 * (current / 3.0) ** 0.5 for code, current in currents.items()}
+    assert mp.intercept_slope(currents, falling, 6) == pytest.approx(-1.5, abs=1e-9)
+    assert mp.intercept_slope(currents, rising, 6) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_intercept_slope_leaves_out_codes_without_compression():
+    currents = {0: 2.0, 6: 3.0, 15: 4.0}
+    intercepts = {0: 0.3 * (2.0 / 3.0) ** 0.5, 6: 0.3, 15: mp.NO_COMPRESSION_V}
+    assert mp.intercept_slope(currents, intercepts, 6) == pytest.approx(0.5, abs=1e-9)
+    intercepts = {0: 0.25, 6: mp.NO_COMPRESSION_V, 15: 0.35}
+    assert mp.intercept_slope(currents, intercepts, 6) == 0.0
+    intercepts = {0: mp.NO_COMPRESSION_V, 6: 0.3, 15: mp.NO_COMPRESSION_V}
+    assert mp.intercept_slope(currents, intercepts, 6) == 0.0
