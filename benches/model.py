@@ -384,13 +384,11 @@ def range_parameters(name, points, thevenin, intercepts, mixers, levels):
     gains = {code: mp.gain_db(thevenin[name, code]["gain"], 1) for code in mp.CODES}
     noise = {code: mp.nf_db(points[name, code]["inoise"], SOURCE_OHM) for code in mp.CODES}
     block_currents = {code: currents[code] * 1e3 for code in BLOCK_CODES}
-    other, mixer_gain, mixer_vip3_v = {}, {}, {}
-    for code in BLOCK_CODES:
-        small, large = levels[name, code]
-        gain, intercept = mp.compression_fit(small, mixers[name, code, small][0], large, mixers[name, code, large][0])
-        mixer_gain[code] = mp.gain_db(gain, 1)
-        mixer_vip3_v[code] = intercept
-        other[code] = points[name, code]["i_core"] * 1e3 + mixers[name, code, small][1]
+    runs = {code: (levels[name, code][0], mixers[name, code, levels[name, code][0]][0],
+                   levels[name, code][1], mixers[name, code, levels[name, code][1]][0]) for code in BLOCK_CODES}
+    mixer_gain, mixer_gain_slope, mixer_vip3, mixer_vip3_slope = mp.mixer_fit(block_currents, runs, CODE_REF)
+    other = {code: points[name, code]["i_core"] * 1e3 + mixers[name, code, levels[name, code][0]][1]
+             for code in BLOCK_CODES}
     return {
         "i_other_ma": other[CODE_REF],
         "i_other_slope": mp.current_slope(block_currents, other, CODE_REF),
@@ -400,10 +398,10 @@ def range_parameters(name, points, thevenin, intercepts, mixers, levels):
         "lna_iip3_slope": mp.slope(block_currents, {code: intercepts[name, code] for code in BLOCK_CODES}, CODE_REF),
         "nf_db": noise[CODE_REF],
         "nf_slope": mp.slope(currents, noise, CODE_REF),
-        "mixer_gain_db": mixer_gain[CODE_REF],
-        "mixer_gain_slope": mp.slope(block_currents, mixer_gain, CODE_REF),
-        "mixer_vip3_v": mixer_vip3_v[CODE_REF],
-        "mixer_vip3_slope": mp.intercept_slope(block_currents, mixer_vip3_v, CODE_REF),
+        "mixer_gain_db": mp.gain_db(mixer_gain, 1),
+        "mixer_gain_slope": mixer_gain_slope,
+        "mixer_vip3_v": mixer_vip3,
+        "mixer_vip3_slope": mixer_vip3_slope,
     }
 
 

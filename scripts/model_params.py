@@ -60,16 +60,24 @@ def current_slope(currents, values, code_ref):
     return sum(x[code] * (values[code] - values[code_ref]) for code in currents if code != code_ref) / spread
 
 
-def intercept_slope(currents, intercepts, code_ref):
-    """Slope of 20 log10 of an intercept amplitude against 20 log10 of the current, through the reference code.
+def mixer_fit(currents, runs, code_ref):
+    """Mixer gain and intercept at the reference code, and their slopes against 20 log10 of the current.
 
-    A code whose block run shows no compression has no measured intercept and is left out, and the
-    slope is zero unless the reference code and one more were measured."""
-    measured = {code for code, value in intercepts.items() if value < NO_COMPRESSION_V}
-    if code_ref not in measured or len(measured) < 2:
-        return 0.0
-    return slope({code: currents[code] for code in measured},
-                 {code: gain_db(intercepts[code], 1) for code in measured}, code_ref)
+    runs holds each code's input and output amplitudes at the chain's level and at the larger level.
+    Where a code's larger level lies past its fitted intercept the if clips and the law does not hold,
+    so the intercept then stays flat over the codes. The gain's slope is fitted to the gains that give
+    back each code's output at the chain's level under the model's intercept."""
+    if code_ref not in runs or set(runs) != set(currents):
+        raise ValueError("the mixer fit needs a run at the reference code and a current for each run")
+    fits = {code: compression_fit(*run) for code, run in runs.items()}
+    gain, intercept = fits[code_ref]
+    measured = all(runs[code][2] < fits[code][1] < NO_COMPRESSION_V for code in runs)
+    intercept_slope = slope(currents, {code: gain_db(fits[code][1], 1) for code in runs}, code_ref) if measured else 0.0
+    needed = {}
+    for code, (small_in, small_out, _, _) in runs.items():
+        code_intercept = intercept * 10 ** (intercept_slope * current_db(currents[code], currents[code_ref]) / 20)
+        needed[code] = gain_db(small_out / small_in * math.sqrt(1 + 2 * (small_in / code_intercept) ** 2), 1)
+    return gain, slope(currents, needed, code_ref), intercept, intercept_slope
 
 
 def gain_db(out_amplitude, in_amplitude):

@@ -75,15 +75,16 @@ def test_range_parameters_carry_the_mixers_code_dependence():
     assert falling["i_other_slope"] == pytest.approx(-0.1, abs=1e-9)
 
 
-def test_range_parameters_leave_out_a_mixer_run_without_compression():
+def test_range_parameters_keep_the_intercept_flat_when_a_code_shows_no_compression():
     runs = block_runs("hl", 18.0, 0.4, 0.6, 1.0)
     mixers, levels = runs[3], runs[4]
     small, large = levels["hl", 15]
     amplitude, current = mixers["hl", 15, small]
     mixers["hl", 15, large] = (1.001 * model.MIXER_LARGE * amplitude, current)
     values = model.range_parameters("hl", *runs)
-    assert values["mixer_vip3_slope"] == pytest.approx(1.0, abs=1e-6)
+    assert values["mixer_vip3_slope"] == 0.0
     assert values["mixer_vip3_v"] == pytest.approx(0.2, rel=1e-6)
+    assert values["mixer_gain_slope"] == pytest.approx(0.4, abs=0.01)
 
 
 def comparison(model_low, model_high):

@@ -145,19 +145,56 @@ def test_read_garbled_or_short_fails(tmp_path, change):
         mp.read(path)
 
 
-def test_intercept_slope_known_answer_and_sign():
-    currents = {0: 2.0, 6: 3.0, 15: 4.0}
-    falling = {code: 0.12 * (current / 3.0) ** -1.5 for code, current in currents.items()}
-    rising = {code: 0.3 * (current / 3.0) ** 0.5 for code, current in currents.items()}
-    assert mp.intercept_slope(currents, falling, 6) == pytest.approx(-1.5, abs=1e-9)
-    assert mp.intercept_slope(currents, rising, 6) == pytest.approx(0.5, abs=1e-9)
+def law_runs(currents, gain_slope, intercept_slope, small=0.01, large=0.025):
+    """Mixer runs that follow the model's own limiter, 10 (20 dB) and 0.2 V at 3 mA."""
+    runs = {}
+    for code, current in currents.items():
+        ratio = current / 3.0
+        gain, intercept = 10.0 * ratio ** gain_slope, 0.2 * ratio ** intercept_slope
+        runs[code] = (small, law(gain, intercept, small), large, law(gain, intercept, large))
+    return runs
 
 
-def test_intercept_slope_leaves_out_codes_without_compression():
+def test_mixer_fit_recovers_both_slopes_and_signs():
     currents = {0: 2.0, 6: 3.0, 15: 4.0}
-    intercepts = {0: 0.3 * (2.0 / 3.0) ** 0.5, 6: 0.3, 15: mp.NO_COMPRESSION_V}
-    assert mp.intercept_slope(currents, intercepts, 6) == pytest.approx(0.5, abs=1e-9)
-    intercepts = {0: 0.25, 6: mp.NO_COMPRESSION_V, 15: 0.35}
-    assert mp.intercept_slope(currents, intercepts, 6) == 0.0
-    intercepts = {0: mp.NO_COMPRESSION_V, 6: 0.3, 15: mp.NO_COMPRESSION_V}
-    assert mp.intercept_slope(currents, intercepts, 6) == 0.0
+    gain, gain_slope, intercept, intercept_slope = mp.mixer_fit(currents, law_runs(currents, 0.9, -1.4), 6)
+    assert (gain, gain_slope, intercept, intercept_slope) == (pytest.approx(10.0), pytest.approx(0.9),
+                                                             pytest.approx(0.2), pytest.approx(-1.4))
+    gain, gain_slope, intercept, intercept_slope = mp.mixer_fit(currents, law_runs(currents, -0.4, 0.7), 6)
+    assert (gain_slope, intercept_slope) == (pytest.approx(-0.4), pytest.approx(0.7))
+
+
+def test_mixer_fit_keeps_the_intercept_flat_past_the_law():
+    currents = {0: 2.0, 6: 3.0, 15: 4.0}
+    # at code 15 the larger level lies past its intercept, so the law gives no cubic term there
+    runs = law_runs(currents, 0.9, -1.4)
+    runs[15] = law_runs({15: 4.0}, 0.9, -1.4, small=0.1, large=0.25)[15]
+    gain, gain_slope, intercept, intercept_slope = mp.mixer_fit(currents, runs, 6)
+    assert intercept_slope == 0.0
+    assert (gain, intercept) == (pytest.approx(10.0), pytest.approx(0.2))
+    # each code's gain is the one that gives back its output at the chain's level under the flat 0.2 V
+    needed = {}
+    for code, current in currents.items():
+        small_in, small_out = runs[code][:2]
+        needed[code] = 20 * math.log10(small_out / small_in * math.sqrt(1 + 2 * (small_in / 0.2) ** 2))
+    assert needed[15] < 20 + 0.9 * 20 * math.log10(4 / 3) - 1.4
+    assert gain_slope == pytest.approx(mp.slope(currents, needed, 6), abs=1e-12)
+
+
+def test_mixer_fit_of_a_linear_mixer():
+    currents = {0: 2.0, 6: 3.0, 15: 4.0}
+    runs = {code: (0.01, 0.1 * (current / 3.0) ** 0.5, 0.025, 0.25 * (current / 3.0) ** 0.5)
+            for code, current in currents.items()}
+    gain, gain_slope, intercept, intercept_slope = mp.mixer_fit(currents, runs, 6)
+    assert (gain, gain_slope) == (pytest.approx(10.0), pytest.approx(0.5, abs=1e-6))
+    assert (intercept, intercept_slope) == (mp.NO_COMPRESSION_V, 0.0)
+
+
+def test_mixer_fit_needs_the_reference_code():
+    currents = {0: 2.0, 6: 3.0, 15: 4.0}
+    runs = law_runs(currents, 0.9, -1.4)
+    del runs[6]
+    with pytest.raises(ValueError):
+        mp.mixer_fit(currents, runs, 6)
+    with pytest.raises(ValueError):
+        mp.mixer_fit({0: 2.0, 6: 3.0}, law_runs(currents, 0.9, -1.4), 6)
