@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim_search import CODES, TARGETS_MA, number  # noqa: E402,F401
 
 RANGES = tuple(TARGETS_MA)
-SCALARS = ("i_other_ma", "lna_gain_db", "lna_gain_slope", "lna_iip3_dbm", "lna_iip3_slope",
-           "nf_db", "nf_slope", "mixer_gain_db", "mixer_vip3_v")
+SCALARS = ("i_other_ma", "i_other_slope", "lna_gain_db", "lna_gain_slope", "lna_iip3_dbm", "lna_iip3_slope",
+           "nf_db", "nf_slope", "mixer_gain_db", "mixer_gain_slope", "mixer_vip3_v", "mixer_vip3_slope")
 
 # a mixer that shows no compression between its two levels gets this intercept
 NO_COMPRESSION_V = 1.0e3
@@ -47,6 +47,37 @@ def slope(currents, values, code_ref):
     if spread <= 0:
         raise ValueError("the currents of the codes do not differ")
     return sum(x[code] * (values[code] - values[code_ref]) for code in currents if code != code_ref) / spread
+
+
+def current_slope(currents, values, code_ref):
+    """Least-squares slope of a figure against the current itself, through the reference code."""
+    if set(currents) != set(values) or code_ref not in currents or len(currents) < 2:
+        raise ValueError("a slope needs the reference code and one more, with a current for each")
+    x = {code: currents[code] - currents[code_ref] for code in currents}
+    spread = sum(x[code] ** 2 for code in currents if code != code_ref)
+    if spread <= 0:
+        raise ValueError("the currents of the codes do not differ")
+    return sum(x[code] * (values[code] - values[code_ref]) for code in currents if code != code_ref) / spread
+
+
+def mixer_fit(currents, runs, code_ref):
+    """Mixer gain and intercept at the reference code, and their slopes against 20 log10 of the current.
+
+    runs holds each code's input and output amplitudes at the chain's level and at the larger level.
+    Where a code's larger level lies past its fitted intercept the if clips and the law does not hold,
+    so the intercept then stays flat over the codes. The gain's slope is fitted to the gains that give
+    back each code's output at the chain's level under the model's intercept."""
+    if code_ref not in runs or set(runs) != set(currents):
+        raise ValueError("the mixer fit needs a run at the reference code and a current for each run")
+    fits = {code: compression_fit(*run) for code, run in runs.items()}
+    gain, intercept = fits[code_ref]
+    measured = all(runs[code][2] < fits[code][1] < NO_COMPRESSION_V for code in runs)
+    intercept_slope = slope(currents, {code: gain_db(fits[code][1], 1) for code in runs}, code_ref) if measured else 0.0
+    needed = {}
+    for code, (small_in, small_out, _, _) in runs.items():
+        code_intercept = intercept * 10 ** (intercept_slope * current_db(currents[code], currents[code_ref]) / 20)
+        needed[code] = gain_db(small_out / small_in * math.sqrt(1 + 2 * (small_in / code_intercept) ** 2), 1)
+    return gain, slope(currents, needed, code_ref), intercept, intercept_slope
 
 
 def gain_db(out_amplitude, in_amplitude):
@@ -87,10 +118,10 @@ def nf_db(inoise_v, source_ohm=50.0):
 
 
 def gain_error(model, chain):
-    """The worse absolute difference over the ranges, with the range that gave it."""
+    """The worst absolute difference over the points (range and code), with the point that gave it."""
     if set(model) != set(chain) or not model:
-        raise ValueError(f"ranges differ: model {sorted(model)}, chain {sorted(chain)}")
-    errors = {name: abs(model[name] - chain[name]) for name in model}
+        raise ValueError(f"points differ: model {sorted(model)}, chain {sorted(chain)}")
+    errors = {point: abs(model[point] - chain[point]) for point in model}
     worst = max(errors, key=errors.get)
     return errors[worst], worst
 
