@@ -106,7 +106,7 @@ mixer-noise: layout
 
 # rf level at which the largest hbt vce reaches 1.6 V, one tone with the lo on, both ranges at 1.6 V
 vce-limit: layout
-	for corner in tt ff_cold; do \
+	for corner in tt ff_cold ff_wcs_cold; do \
 		$(SIGNOFF) sim $(RECORDS) vce_limit --corner $$corner --at vdd=1.6 --out build/records/vce-limit/$$corner || exit 1; \
 	done
 
