@@ -46,11 +46,12 @@ Largest collector-emitter voltage at 1.6 V (`signoff sim signoff/rxfe.toml vce -
 
 Q2 peaks at 1.27 V in LP and 1.15 V in HL over these runs, so the LO buffer pair sets the figure. At the other crossings (`signoff sim benches/records.toml vce --corner C`, same commit) vce_max_v is 1.392 V at ff_hot_low, 1.503 V at ss_bcs_cold, 1.425 V at ss_bcs_hot and 1.392 V at ff_hot_high, each from the LP pair, and the HL tone reads at most 1.488 V (ss_bcs_cold).
 
-RF level at which the first HBT group reaches 1.6 V, one tone at 5796 MHz at 1.6 V (`make vce-limit`, commit 50c7680):
+RF level at which the first HBT group reaches 1.6 V, one tone at 5796 MHz at 1.6 V (`make vce-limit`, tt and ff_cold on commit 50c7680, the ff_wcs_cold crossing on commit 9ff83a5 with the same circuit):
 
 | Corner | LP | HL |
 |---|---|---|
 | tt | -10.65 dBm, Q2 | +2.29 dBm, Q2 |
 | ff_cold | -12.46 dBm, Q2 | +1.38 dBm, Q1 |
+| ff_wcs_cold | -13.67 dBm, Q2 | +1.54 dBm, Q1 |
 
-The LP pair lies 12.5 dB below the ff_cold crossing of LP, and 6.5 dB below it at the pair's peak envelope. The HL -9 dBm tone lies 10.4 dB below the ff_cold crossing of HL.
+The LP pair lies 11.3 dB below the ff_wcs_cold crossing of LP, and 5.3 dB below it at the pair's peak envelope. The HL -9 dBm tone lies 10.4 dB below the ff_cold crossing of HL. The datasheet takes the lowest of these levels as the absolute maximum RF input of each range.
