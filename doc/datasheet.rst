@@ -87,10 +87,60 @@ A frame is five sdata bits, sampled on the rising edges of sclk: the address bit
 
 At typical the trim keeps code 7 in both ranges, for 3.019 mA in LP and 7.965 mA in HL (trim bench and model bench, extracted core).
 
+Range change
+------------
+
+The range pin selects the held code and switches the LNA between 3.0 and 8.0 mA. The bias loop's error amplifier then slews its 5 pF Miller capacitor with a first-stage tail of 7 to 10 µA, so the LNA current settles within 2% of its new value in at most 600 ns after either edge (row range_step_settle). The slowest change in the CI run is 526 ns, from LP to HL at ss_hot, and at tt the current settles in 215 ns (LP to HL) and 267 ns (HL to LP) with no overshoot. A receiver that changes range must wait this long before it uses the IF.
+
+Largest test input and absolute maximum ratings
+-----------------------------------------------
+
+The stress clause of the specification holds at the 1.6 V supply with the largest test input of each range, and every bench of the project stays within it. The LO is at 5152 MHz and -5 dBm from 50 Ω in every case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Range
+     - Largest test input
+   * - LP
+     - two tones at 5750 and 5850 MHz, -25 dBm each
+   * - HL
+     - two tones at 5750 and 5850 MHz, -25 dBm each, and one tone at 5796 MHz at -9 dBm
+
+Above these levels the cascode and, in HL, the input device leave their collector-emitter rating. The RF level at which the first HBT reaches 1.6 V with one tone at 5796 MHz and the 1.6 V supply gives the absolute maximum RF input (``make vce-limit``, extracted core, tt and ff_cold on commit 50c7680, the ff_wcs_cold crossing on commit 9ff83a5 with the same circuit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Rating at 1.6 V
+     - tt
+     - ff_cold
+     - ff_wcs_cold
+     - Absolute maximum
+   * - RF input, LP (dBm)
+     - -10.7 (Q2)
+     - -12.5 (Q2)
+     - -13.7 (Q2)
+     - -13.7
+   * - RF input, HL (dBm)
+     - +2.3 (Q2)
+     - +1.4 (Q1)
+     - +1.5 (Q1)
+     - +1.4
+   * - supplies vcc and vcclna (V)
+     -
+     -
+     -
+     - 1.6
+
+In LP the LO buffer sets the largest collector-emitter voltage up to -17 dBm at ff_wcs_cold (-13 dBm at tt), and the cascode Q2 above that, because its collector follows the LNA's output swing above vcclna. In HL the 12 Ω branch across the load holds that swing, so Q1 and Q2 reach 1.6 V only above +1 dBm.
+
 Results
 -------
 
-Every figure in this section comes from the release runs of 2026-12-24 on the design of commit 721a44a: ``signoff run signoff/rxfe.toml --release`` and ``signoff run signoff/rxfe_core.toml --release``, both SIGNOFF PASS. The corners are tt (1.5 V, 27 °C), ss_cold (1.4 V, -40 °C), ss_hot (1.4 V, 85 °C) and ff_cold (1.6 V, -40 °C), with wcs passives and HBTs at ss and bcs at ff. The source column says where a figure comes from: "extracted" is the extracted LNA core with the mixer, LO buffer and coils as schematics, "core alone" is the extracted core without the rest of the chain in rxfe_core.toml, "model" is the real-number model against the transistors, and "logic" is the RTL in Icarus or the OpenROAD flow.
+Every figure in this section comes from the CI run of 2026-12-24 on a fresh clone of commit 098046c (``.ci/run``, with ``signoff run signoff/rxfe.toml`` and ``signoff run signoff/rxfe_core.toml``, both SIGNOFF PASS). The corners are tt (1.5 V, 27 °C), ss_cold (1.4 V, -40 °C), ss_hot (1.4 V, 85 °C) and ff_cold (1.6 V, -40 °C), with wcs passives and HBTs at ss and bcs at ff. The source column says where a figure comes from: "extracted" is the extracted LNA core with the mixer, LO buffer and coils as schematics, "core alone" is the extracted core without the rest of the chain in rxfe_core.toml, "model" is the real-number model against the transistors, and "logic" is the RTL in Icarus or the OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -161,46 +211,53 @@ Every figure in this section comes from the release runs of 2026-12-24 on the de
      - extracted, trim
    * - same, worst of 30 mismatch samples, LP / HL (%)
      - ≤ 6
-     - 1.54 / 1.57
-     - 2.84 / 2.97
-     - 3.26 / 3.60
-     - 3.29 / 2.49
+     - 1.62 / 1.70
+     - 3.15 / 2.62
+     - 2.87 / 3.58
+     - 3.18 / 4.00
      - extracted, trim
    * - untrimmed current inside the trim span, least margin of 30 samples (%)
      - ≥ 0
-     - 10.0
-     - 12.9
-     - 12.9
-     - 7.4
+     - 7.3
+     - 12.0
+     - 12.0
+     - 2.7
      - extracted, trim
    * - untrimmed error at code 6, nominal / worst of 30 samples (%)
      - ≤ 6 (stretch)
-     - 3.50 / 10.4
-     - 3.96 / 9.28
-     - 3.96 / 9.28
-     - 4.35 / 13.6
+     - 3.50 / 13.1
+     - 3.96 / 11.3
+     - 3.96 / 11.3
+     - 4.35 / 18.7
      - extracted, trim
-   * - largest HBT collector-emitter voltage at 1.6 V, -25 dBm two-tone (V)
+   * - largest HBT collector-emitter voltage at 1.6 V, largest test input of each range (V)
      - ≤ 1.6
      - 1.46
-     - 1.47
+     - 1.48
      - 1.40
      - 1.52
      - extracted, vce
    * - bias loop phase margin (deg)
      - ≥ 45
-     - 84.4
-     - 84.8
-     - 102.0
-     - 80.2
+     - 70.5
+     - 69.2
+     - 83.6
+     - 64.3
      - extracted, bias_loop
    * - LNA current peak / settling after a 0.2 V supply step in 1 ns (%, ns)
      - ≤ 25, ≤ 200
-     - 11.1 / 117
-     - 13.8 / 151
-     - 8.8 / 44
-     - 12.1 / 157
+     - 10.6 / 32
+     - 13.4 / 107
+     - 8.4 / 36
+     - 11.7 / 129
      - extracted, supply_step
+   * - LNA current settling after the range pin changes, LP to HL / HL to LP (ns)
+     - ≤ 600 (own row)
+     - 215 / 267
+     - 258 / 315
+     - 526 / 497
+     - 179 / 218
+     - extracted, range_step
    * - total power, LP / HL, LO on, no RF (mW)
      - ≤ 12 / ≤ 25
      - 11.18 / 21.66
@@ -208,19 +265,19 @@ Every figure in this section comes from the release runs of 2026-12-24 on the de
      -
      -
      - extracted, power
-   * - model gain against the chain, worse range (dB)
+   * - model gain against the chain, worst of codes 0, 6 and 15 in both ranges (dB)
      - ≤ 1.0
-     - 0.008
-     - 0.001
-     - 0.029
-     - 0.031
+     - 0.077
+     - 0.179
+     - 0.158
+     - 0.109
      - model, model bench
    * - model gain, LP, at the trimmed code (dB)
      - ≥ 14
-     - 25.06
-     - 28.78
-     - 20.04
-     - 29.11
+     - 25.30
+     - 28.98
+     - 20.27
+     - 29.37
      - model, model bench
    * - control logic: failed checks / checks
      - 0 / ≥ 16
@@ -244,7 +301,7 @@ Every figure in this section comes from the release runs of 2026-12-24 on the de
      -
      - logic, ctrl_flow
 
-The drawn core passes the kit's DRC and LVS and measures 545 x 368 µm (0.205 mm²). All four planted faults are caught: the shorted replica feed by itrim_hl (71.4% at ss_hot), the open cascode collector via by LVS, the frame-length slip in rxfe_ctrl by ctrl_failures (10 failures), and the IF tank capacitors drawn 84 µm square by model_trimmed_gain (2.27 dB at ss_hot).
+The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm (0.205 mm²) and carries 2103 fF of extracted wiring capacitance. All four planted faults are caught: the shorted replica feed by itrim_hl (71.4% at ss_hot), the open cascode collector via by LVS, the frame-length slip in rxfe_ctrl by ctrl_failures (10 failures), and the IF tank capacitors drawn 84 µm square by model_trimmed_gain (2.49 dB at ss_hot).
 
 The model's other figures at the code that the production trim holds (code 7 in both ranges at every corner), from the same run:
 
@@ -263,15 +320,15 @@ The model's other figures at the code that the production trim holds (code 7 in 
      - 2.964 / 7.707
      - 3.029 / 7.951
    * - total supply current, LP / HL (mA)
-     - 7.59 / 14.62
-     - 7.19 / 14.03
-     - 6.97 / 14.19
-     - 8.34 / 14.67
+     - 7.68 / 14.77
+     - 7.28 / 14.18
+     - 7.05 / 14.35
+     - 8.44 / 14.80
    * - conversion gain, HL (dB)
-     - 13.36
-     - 15.49
-     - 9.78
-     - 15.34
+     - 13.46
+     - 15.57
+     - 9.87
+     - 15.44
    * - LNA IIP3 from -36 dBm tones, LP / HL (dBm)
      - -9.7 / 5.5
      - -12.9 / 2.5
@@ -283,16 +340,58 @@ The model's other figures at the code that the production trim holds (code 7 in 
      - 2.33 / 4.80
      - 0.83 / 2.27
 
-Records
--------
-
-These runs lie outside CI and were made once on 2026-12-24 with the extracted core, the mixer and LO buffer as schematics. Each names its make target. The crossings, trim, temperature, compression, supply-transfer and operating-point records were made on the circuit of commit 72f5cb8, which the later commits leave unchanged. The model and mixer-noise records were made on commit 721a44a.
-
-**Crossings** (``make crossings``, every block's shortest bench at each crossing of the specification's ranges). Every row holds at every crossing.
+The model's conversion gain against the chain at the three codes that the model bench compares, from the same run (model minus chain in brackets):
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 12 10 14 8 8 8 8 12 12
+   :widths: 16 21 21 21 21
+
+   * - Range, code
+     - tt (dB)
+     - ss_cold (dB)
+     - ss_hot (dB)
+     - ff_cold (dB)
+   * - LP, 0
+     - 22.28 (-0.001)
+     - 26.40 (+0.179)
+     - 17.17 (+0.158)
+     - 26.58 (-0.056)
+   * - LP, 6
+     - 24.93 (-0.008)
+     - 28.68 (-0.003)
+     - 19.88 (+0.009)
+     - 29.04 (-0.032)
+   * - LP, 15
+     - 27.83 (-0.021)
+     - 30.95 (+0.116)
+     - 22.73 (+0.113)
+     - 31.99 (-0.102)
+   * - HL, 0
+     - 11.68 (+0.077)
+     - 14.03 (+0.119)
+     - 8.10 (+0.114)
+     - 13.82 (+0.109)
+   * - HL, 6
+     - 13.24 (+0.007)
+     - 15.39 (+0.001)
+     - 9.63 (+0.029)
+     - 15.24 (+0.007)
+   * - HL, 15
+     - 14.93 (+0.061)
+     - 16.74 (+0.094)
+     - 11.18 (+0.115)
+     - 16.72 (+0.081)
+
+Records
+-------
+
+These runs lie outside CI and were made once on 2026-12-24 with the extracted core, the mixer and LO buffer as schematics. Each names its make target and commit. The 300-sample trim, temperature, supply-transfer and operating-point records were made on commit 72f5cb8, whose circuit differs from today's only in the 2 pF ground of o1b, which sets no DC or small-signal figure (the four corners of the CI run give the same gain, S11, noise and trim figures as before the change). The mixer-noise record was made on commit 721a44a, the compression and vce records on commits f5e9177 to 9ff83a5, and the model records on commit e58ba65.
+
+**Crossings** (``make crossings``, every block's shortest bench at each crossing of the specification's ranges). The gain, S11, NF, IIP3 and trim columns come from commit 72f5cb8, the VCE column from the vce bench with the largest test input of each range on commit 9ff83a5, and the phase margin, supply-step and range-change columns from ``signoff sim benches/records.toml supply_step bias_loop range_step --corner C`` on commit 098046c. Every row holds at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 11 8 12 7 7 7 7 11 8 10
 
    * - Crossing
      - Process, passives
@@ -304,6 +403,7 @@ These runs lie outside CI and were made once on 2026-12-24 with the extracted co
      - VCE max (V)
      - PM (deg)
      - Step peak / settle
+     - Range change (ns)
      - Trim error LP / HL (%)
    * - ff_hot_low
      - ff, bcs
@@ -313,8 +413,9 @@ These runs lie outside CI and were made once on 2026-12-24 with the extracted co
      - 1.86
      - 7.7
      - 1.39
-     - 82.2
-     - 9.5% / 110 ns
+     - 73.6
+     - 8.8% / 32 ns
+     - 256
      - 0.06 / 1.66
    * - ss_bcs_cold
      - ss HBT, bcs
@@ -324,8 +425,9 @@ These runs lie outside CI and were made once on 2026-12-24 with the extracted co
      - 1.06
      - 3.4
      - 1.50
-     - 83.2
-     - 19.1% / 126 ns
+     - 69.2
+     - 18.5% / 96 ns
+     - 214
      - 2.43 / 1.04
    * - ss_bcs_hot
      - ss HBT, bcs
@@ -335,8 +437,9 @@ These runs lie outside CI and were made once on 2026-12-24 with the extracted co
      - 2.25
      - 4.2
      - 1.42
-     - 98.3
-     - 9.2% / 38 ns
+     - 83.9
+     - 8.7% / 32 ns
+     - 331
      - 2.12 / 1.73
    * - ff_wcs_cold
      - ff HBT, wcs
@@ -346,8 +449,9 @@ These runs lie outside CI and were made once on 2026-12-24 with the extracted co
      - 0.87
      - 5.8
      - 1.57
-     - 81.0
-     - 13.8% / 198 ns
+     - 64.1
+     - 13.2% / 164 ns
+     - 318
      - 0.26 / 0.16
    * - ff_hot_high
      - ff, bcs
@@ -357,17 +461,50 @@ These runs lie outside CI and were made once on 2026-12-24 with the extracted co
      - 1.84
      - 9.7
      - 1.39
-     - 82.1
-     - 9.4% / 110 ns
+     - 71.1
+     - 8.7% / 32 ns
+     - 236
      - 1.52 / 0.08
 
 **Production trim over 300 samples** (``make trim-mc``, transistors at tt). Every sample converged. The worst error after trim is 1.89% in LP and 1.87% in HL, the least span margin 4.1%, and the untrimmed error at code 6 reaches 17.6%, above 6% in 125 samples.
 
-**Production trim over 100 000 model samples** (``make model-trim``, tt). The spread of the trim DAC is fitted to the trim bench's sweeps of 30 mismatch samples as a gain (sigma 3.6% in LP, 3.2% in HL), an offset (0.072 and 0.20 mA) and a residual for each code (0.006 and 0.015 mA), and the model draws 100 000 samples with a fixed seed. The worst error after trim is 2.08% in LP and 2.03% in HL (mean 0.80 and 0.79%), no sample lies outside 6%, and the untrimmed error at code 6 reaches 20.9% and 21.4%.
+**Production trim over 100 000 model samples** (the steps of ``make model-trim`` at tt, commit e58ba65). The spread of the trim DAC is fitted to the trim bench's sweeps of 30 mismatch samples as a gain (sigma 3.0% in LP, 2.7% in HL), an offset (0.096 and 0.21 mA) and a residual for each code (0.007 and 0.019 mA), and the model draws 100 000 samples with a fixed seed. The worst error after trim is 2.14% in LP and 2.10% in HL (mean 0.80 and 0.79%), no sample lies outside 6%, and the untrimmed error at code 6 reaches 22.9% in LP and 20.3% in HL.
 
 **Held codes over temperature** (``make temp-sweep``, tt). The codes found at 27 °C and 1.5 V are 7 in both ranges, and from -40 to 85 °C the LNA current stays between 3.019 and 3.028 mA in LP and between 7.970 and 7.982 mA in HL, at most 0.93% from its target.
 
-**Compression and intercept** (``make compression`` on transistors, ``make model-compression`` on the model, tt). The chain's input 1 dB compression at code 6 is -32.9 dBm in LP and -19.2 dBm in HL. The model gives -33.75 and -17.50 dBm at code 6. Over the codes, the model's compression falls from -32.7 dBm (code 0) to -34.9 dBm (code 15) in LP and from -16.75 to -18.4 dBm in HL, and its LNA intercept from -8.6 to -10.7 dBm in LP and from 6.0 to 5.0 dBm in HL, as the gain rises with the current.
+**Compression and intercept** (``make compression`` on transistors, commit f5e9177, the same bench at codes 0 and 15 on commit 9ff83a5, and ``make model-compression`` on the model, commit e58ba65, all at tt). The LP sweep stops at -25 dBm and the HL sweep at -9 dBm, with 1 dB steps around each compression point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Input 1 dB compression (dBm)
+     - code 0
+     - code 6
+     - code 15
+     - small-signal gain at code 6
+   * - chain, LP
+     - -29.7
+     - -32.5
+     - -35.0
+     - 24.9 dB
+   * - model, LP
+     - -30.3
+     - -33.8
+     - -37.9
+     - 24.9 dB
+   * - chain, HL
+     - -19.2
+     - -18.9
+     - -20.3
+     - 13.2 dB
+   * - model, HL
+     - -16.8
+     - -17.5
+     - -18.4
+     - 13.2 dB
+
+The model's compression lies up to 2.9 dB below the chain's in LP and up to 2.5 dB above it in HL, where the switching pair clips the IF. Compression is no row of the model, and the transistor record is the one to use.
 
 **Supply transfer** (``make supply-transfer``, tt). The vcclna current moves 0.10 mA/V in LP and 0.31 mA/V in HL at 1 kHz, 0.91 and 1.41 mA/V at 10 MHz, and 1.86 and 1.93 mA/V at 1 GHz.
 
@@ -436,7 +573,7 @@ Plots
 Bench run times
 ---------------
 
-The wall time of each bench in the release run of rxfe.toml (``make bench-times``, from the start and end of each run folder), with eight runs at a time on 8 cores. The whole run took 14 min 2 s, 456 s for the rows and 384 s for the three planted faults, and the run of rxfe_core.toml 22 s.
+The wall time of each bench in the CI run of rxfe.toml on commit 098046c (``make bench-times``, from the start and end of each run folder), with eight runs at a time on 8 cores. The whole CI run took 15 min 3 s, with 521 s for the rows of rxfe.toml, 337 s for its three planted faults, and the checks of rxfe_core.toml 13 s together.
 
 .. list-table::
    :header-rows: 1
@@ -446,46 +583,50 @@ The wall time of each bench in the release run of rxfe.toml (``make bench-times`
      - Runs
      - Longest run (s)
      - Sum of runs (s)
-   * - trim
-     - 124
-     - 15
-     - 1114
    * - model
      - 4
-     - 233
-     - 867
+     - 305
+     - 1185
+   * - trim
+     - 124
+     - 14
+     - 1061
    * - band
      - 8
-     - 79
-     - 488
-   * - lna_iip3
-     - 4
      - 54
-     - 192
+     - 378
    * - vce
+     - 4
+     - 85
+     - 314
+   * - supply_step
+     - 4
+     - 55
+     - 187
+   * - lna_iip3
      - 4
      - 49
      - 177
    * - chain_lp
      - 4
-     - 46
-     - 157
+     - 45
+     - 151
+   * - range_step
+     - 4
+     - 27
+     - 96
    * - ctrl_flow
      - 1
-     - 87
-     - 87
+     - 74
+     - 74
    * - power
      - 1
-     - 52
-     - 52
-   * - supply_step
-     - 4
-     - 14
-     - 48
+     - 49
+     - 49
    * - bias_loop
      - 4
-     - 3
-     - 10
+     - 5
+     - 13
    * - lna_sp
      - 4
      - 2
@@ -502,9 +643,10 @@ The wall time of each bench in the release run of rxfe.toml (``make bench-times`
 Unmet and open
 --------------
 
-Every row of the specification is met at every corner. The following stay unmet or open, and signoff/pending lists the first of them.
+Every row of the specification is met at every corner. The following stay unmet or open, and signoff/pending lists the first of them with the parts of the design that are not built yet.
 
-* The untrimmed error at the reset code is a stretch row and is missed with mismatch: 13.6% at ff_cold (sample 26) in the release run and 17.6% over 300 samples at tt, against 6%. The code span still holds the untrimmed current with 7.4% margin, so the production trim reaches its target in every sample (worst error after trim 3.6% in the release run, 1.89% over 300 samples). The kit draws one area factor with a sigma of 10% for each HBT instance, so the four replica instances against the ten of Q1 give an estimated sigma of 5.9% for the current ratio, and about 18% at three sigma, as the 300 samples show.
-* The model's 1 dB compression lies 0.85 dB below the chain's in LP and 1.7 dB above it in HL, where the switching pair clips the IF. Only conversion gain is a row of the model, and the transistor record is the one to use for compression.
+* The untrimmed error at the reset code is a stretch row and is missed with mismatch: 18.7% at ff_cold (sample 10) in the CI run and 17.6% over 300 samples at tt, against 6%. The code span still holds the untrimmed current with 2.7% margin in that sample, so the production trim reaches its target in every sample (worst error after trim 4.0% in the CI run, 1.89% over 300 samples). The kit draws one area factor with a sigma of 10% for each HBT instance, so the four replica instances against the ten of Q1 give an estimated sigma of 5.9% for the current ratio, and about 18% at three sigma, as the samples show.
+* The model's 1 dB compression lies up to 2.9 dB below the chain's in LP and up to 2.5 dB above it in HL, where the switching pair clips the IF. Only conversion gain is a row of the model, and the transistor record is the one to use for compression.
 * The mixer noise figure is an estimate with the switching pair frozen, and no row limits it. Noise from the LO buffer that reaches the switch bases at the IF leads it.
-* The thinnest margins are the settling after a supply step at the ff_wcs_cold crossing (198 ns against 200 ns), the largest collector-emitter voltage there (1.57 V against 1.6 V, in the LO buffer), LP power at tt (11.18 mW against 12 mW) and the hold slack of the control logic at the fast corner (0.099 ns).
+* The resistance of the LNA core's drawn emitter and base straps lies outside the capacitance-only extraction, and the mixer's rejection of ripple on vcc and vcclna has no bench yet. Both are listed in signoff/pending.
+* The thinnest margins are the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.52 V against 1.6 V at ff_cold and 1.57 V at the ff_wcs_cold crossing, in the LO buffer), LP power at tt (11.18 mW against 12 mW), the settling after a range change at ss_hot (526 ns against 600 ns) and the hold slack of the control logic at the fast corner (0.099 ns).

@@ -12,7 +12,7 @@ nisrxfrontend is the 5.8 GHz ISM receiver front end of an industrial wireless se
 
 ## Results
 
-Every figure below comes from the release run of 2026-12-24 on commit 721a44a (`signoff run signoff/rxfe.toml --release` and `signoff run signoff/rxfe_core.toml --release`, both SIGNOFF PASS). The LNA core (rxfe_lna_core) is the extracted layout with its wiring capacitance, and the mixer, the LO buffer and the coils are schematics with estimated wire loads. Model rows compare the real-number model with those transistors, and logic rows come from the RTL in Icarus and the OpenROAD flow. Corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_cold (1.6 V, -40 C), and the stress row runs at 1.6 V at each of them. The trim rows with mismatch run 30 fixed-seed samples at each corner. doc/datasheet.rst gives every row at every corner.
+Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commit 098046c (`.ci/run`, which runs `signoff run signoff/rxfe.toml` and `signoff run signoff/rxfe_core.toml`, both SIGNOFF PASS). The LNA core (rxfe_lna_core) is the extracted layout with its wiring capacitance, and the mixer, the LO buffer and the coils are schematics with estimated wire loads. Model rows compare the real-number model with those transistors, and logic rows come from the RTL in Icarus and the OpenROAD flow. Corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_cold (1.6 V, -40 C), and the stress row runs at 1.6 V at each of them. The trim rows with mismatch run 30 fixed-seed samples at each corner. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
@@ -21,23 +21,24 @@ Every figure below comes from the release run of 2026-12-24 on commit 721a44a (`
 | LNA S11, 5.725 to 5.875 GHz, LP | ≤ -8 dB | -14.32 dB | -12.31 dB | ss_hot |
 | LNA S11, 5.725 to 5.875 GHz, HL | ≤ -8 dB | -20.33 dB | -14.55 dB | ff_cold |
 | LNA noise figure at 5.8 GHz, LP (290 K source) | ≤ 3.0 dB (2.2 dB stretch at tt) | 1.50 dB | 2.36 dB | ss_hot |
-| LNA IIP3, HL, tones at 5.750 and 5.850 GHz | ≥ -8 dBm (-3 dBm stretch) | 6.96 dBm | 3.11 dBm | ss_cold |
+| LNA IIP3, HL, tones at 5.750 and 5.850 GHz | ≥ -8 dBm (-3 dBm stretch) | 6.97 dBm | 3.11 dBm | ss_cold |
 | least mu from 0.1 to 20 GHz, LP | > 1 | 1.029 | 1.022 | ff_cold |
 | least mu from 0.1 to 20 GHz, HL | > 1 | 1.027 | 1.020 | ff_cold |
 | LNA current error after trim, LP | ≤ 6 % | 0.67 % | 1.01 % | ss_hot |
 | LNA current error after trim, HL | ≤ 6 % | 0.37 % | 3.10 % | ss_hot |
-| error after trim, 30 mismatch samples, LP | ≤ 6 % | 1.54 % | 3.29 % | ff_cold, sample 16 |
-| error after trim, 30 mismatch samples, HL | ≤ 6 % | 1.57 % | 3.60 % | ss_hot, sample 4 |
-| margin of the untrimmed current inside the trim span | ≥ 0 % | 21.5 % | 7.4 % | ff_cold, sample 26 |
-| untrimmed error at code 6, reported | 6 % stretch | 3.50 % | 13.6 % (missed) | ff_cold, sample 26 |
-| largest HBT collector-emitter voltage, -25 dBm two-tone, 1.6 V | ≤ 1.6 V | 1.46 V | 1.52 V | ff_cold |
-| phase margin of the bias loop | ≥ 45 deg | 84.4 deg | 80.2 deg | ff_cold |
-| LNA current peak through a 0.2 V supply step in 1 ns (own row) | ≤ 25 % | 11.1 % | 13.8 % | ss_cold |
-| settling within 2 % after that step (own row) | ≤ 200 ns | 117 ns | 157 ns | ff_cold |
+| error after trim, 30 mismatch samples, LP | ≤ 6 % | 1.62 % | 3.18 % | ff_cold, sample 10 |
+| error after trim, 30 mismatch samples, HL | ≤ 6 % | 1.70 % | 4.00 % | ff_cold, sample 10 |
+| margin of the untrimmed current inside the trim span, 30 samples | ≥ 0 % | 7.3 % | 2.7 % | ff_cold, sample 10 |
+| untrimmed error at code 6, 30 samples, reported | 6 % stretch | 13.1 % | 18.7 % (missed) | ff_cold, sample 10 |
+| largest HBT collector-emitter voltage, largest test input of each range, 1.6 V | ≤ 1.6 V | 1.46 V | 1.52 V | ff_cold, LP pair, LO buffer |
+| phase margin of the bias loop | ≥ 45 deg | 70.5 deg | 64.3 deg | ff_cold |
+| LNA current peak through a 0.2 V supply step in 1 ns (own row) | ≤ 25 % | 10.6 % | 13.4 % | ss_cold |
+| settling within 2 % after that step (own row) | ≤ 200 ns | 32 ns | 129 ns | ff_cold |
+| settling within 2 % after the range pin changes, both edges (own row) | ≤ 600 ns | 267 ns | 526 ns | ss_hot, LP to HL |
 | total power, LP, tt and 1.5 V | ≤ 12 mW | 11.18 mW | | |
 | total power, HL, tt and 1.5 V | ≤ 25 mW | 21.66 mW | | |
-| model conversion gain against the chain, worse range | ≤ 1.0 dB | 0.008 dB | 0.031 dB | ff_cold |
-| model conversion gain, LP, at the trimmed code (own row) | ≥ 14 dB | 25.06 dB | 20.04 dB | ss_hot |
+| model conversion gain against the chain, worst of codes 0, 6 and 15 in both ranges | ≤ 1.0 dB | 0.077 dB | 0.179 dB | ss_cold, LP code 0 |
+| model conversion gain, LP, at the trimmed code (own row) | ≥ 14 dB | 25.30 dB | 20.27 dB | ss_hot |
 | control logic testbench around the model: failures / checks | 0 / ≥ 16 | 0 / 102 | | |
 | control logic outputs unknown after reset | 0 | 0 | | |
 | control logic after the OpenROAD flow: routing violations | 0 | 0 | | |
@@ -45,39 +46,45 @@ Every figure below comes from the release run of 2026-12-24 on commit 721a44a (`
 | hold slack, fast library (1.65 V, -40 C), 5 % derate | ≥ 0 ns | 0.099 ns | | |
 | LNA noise figure, LP, on the extracted core alone (rxfe_core) | ≤ 3.0 dB | 1.50 dB | 2.36 dB | ss_hot |
 
-The drawn core passes the kit's DRC and LVS, measures 545 x 368 µm and carries 2220 fF of extracted wiring capacitance. All four planted faults are caught: the shorted replica feed by itrim_hl, the open cascode collector via by LVS, a frame-length slip in rxfe_ctrl by ctrl_failures, and IF tank capacitors drawn 84 µm square by model_trimmed_gain. The release run of rxfe.toml took 14 min 2 s on 8 cores (456 s for the rows, 384 s for its three faults) and that of rxfe_core.toml 22 s. The stretch row that is missed is listed in `signoff/pending`, which CI prints.
+The largest test input is the two-tone pair at -25 dBm each (5750 and 5850 MHz) in LP, and in HL that pair and one tone at -9 dBm at 5796 MHz, each with the LO at -5 dBm. The vce bench applies every one of them at every corner. The range change is slew limited, because the error amplifier's first stage charges the 5 pF Miller capacitor, so the LNA current takes up to 526 ns to settle after the range pin changes.
+
+The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm and carries 2103 fF of extracted wiring capacitance in 480 capacitors. All four planted faults are caught: the shorted replica feed by itrim_hl, the open cascode collector via by LVS, a frame-length slip in rxfe_ctrl by ctrl_failures, and IF tank capacitors drawn 84 µm square by model_trimmed_gain. The CI run took 15 min 3 s on 8 cores, with 521 s for the rows of rxfe.toml and 337 s for its three faults. The stretch row that is missed is listed in `signoff/pending`, which CI prints.
+
+The thinnest margins in that run are the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.52 V against 1.6 V at ff_cold, and 1.57 V at the ff_wcs_cold crossing), LP power (11.18 mW against 12 mW), the range-change settling at ss_hot (526 ns against 600 ns) and the hold slack of the control logic (0.099 ns).
 
 ## Records
 
-These runs are outside CI and were made once on 2026-12-24 with the extracted core. The compression, trim, temperature, supply-transfer, operating-point and crossing records were made on commit 72f5cb8, whose circuit the release run above keeps, and the model and mixer-noise records on commit 721a44a. doc/datasheet.rst gives them in full.
+These runs are outside CI and were made once on 2026-12-24 with the extracted core and the mixer and LO buffer as schematics. Each names its make target and commit. doc/datasheet.rst gives them in full.
 
-Compression at tt (`make compression`): the input 1 dB compression point is -32.9 dBm in LP (24.9 dB small-signal conversion gain) and -19.2 dBm in HL (13.2 dB), so HL lies 13.7 dB above LP.
+Absolute maximum RF input (`make vce-limit`, one tone at 5796 MHz at 1.6 V with the LO on, tt and ff_cold on commit 50c7680 and the ff_wcs_cold crossing on commit 9ff83a5, the same circuit): the first HBT reaches 1.6 V at -13.7 dBm in LP (Q2 at ff_wcs_cold, -10.7 dBm at tt) and at +1.4 dBm in HL (Q1 at ff_cold, +2.3 dBm at tt).
 
-Model compression at tt (`make model-compression`): -33.75 dBm in LP and -17.50 dBm in HL at code 6, 0.85 dB below and 1.7 dB above the chain's, where the switching pair clips the IF (note model-hl-compression). Over the codes the model's compression moves from -32.7 to -34.9 dBm in LP and from -16.75 to -18.4 dBm in HL.
+Compression at tt (`make compression`, commit f5e9177): the input 1 dB compression point is -32.5 dBm in LP (24.9 dB small-signal conversion gain) and -18.9 dBm in HL (13.2 dB). The LP sweep stops at -25 dBm and the HL sweep at -9 dBm. The same bench at codes 0 and 15 (`signoff sim benches/records.toml compression --corner tt --at rng=0,1 --at code=0,15`, commit 9ff83a5) gives -29.7 and -35.0 dBm in LP and -19.2 and -20.3 dBm in HL.
 
-Production trim over 100 000 model samples at tt (`make model-trim`, the DAC's spread fitted to 30 mismatch samples of the trim bench): the worst error after trim is 2.08% in LP and 2.03% in HL, and the untrimmed error at code 6 reaches 21.4%.
+Model compression at tt (`make model-compression`, commit e58ba65): -33.75 dBm in LP and -17.50 dBm in HL at code 6, 1.3 dB below and 1.4 dB above the chain's, where the switching pair clips the IF (note model-hl-compression). Over the codes the model's compression moves from -30.25 to -37.90 dBm in LP and from -16.75 to -18.40 dBm in HL.
 
-Mixer noise figure at tt, an estimate from .noise with the switching pair frozen (`make mixer-noise`): 6.87 dB DSB and 9.96 dB SSB in LP, 9.69 and 12.74 dB in HL, from a 50 Ω source at the RF port. Noise from the LO buffer entering at the switch bases leads it (note mixer-noise-lo-buffer).
+Production trim over 100 000 model samples at tt (`make model-trim` steps on commit e58ba65, the DAC's spread fitted to 30 mismatch samples of the trim bench): the worst error after trim is 2.14% in LP and 2.10% in HL, and the untrimmed error at code 6 reaches 22.9%.
 
-Production trim over 300 fixed-seed samples at tt (`make trim-mc`): every sample converged. The worst error after trim is 1.89% in LP (sample 167) and 1.87% in HL (sample 108), the least span margin 4.1% (sample 239), and the untrimmed error at code 6 reaches 17.6% (sample 239), above 6% in 125 samples.
+Mixer noise figure at tt, an estimate from .noise with the switching pair frozen (`make mixer-noise`, commit 721a44a): 6.87 dB DSB and 9.96 dB SSB in LP, 9.69 and 12.74 dB in HL, from a 50 Ω source at the RF port. Noise from the LO buffer entering at the switch bases leads it (note mixer-noise-lo-buffer).
 
-Held codes over temperature at tt (`make temp-sweep`): the codes found at 27 C and 1.5 V are 7 in both ranges, and the LNA current stays between 3.019 and 3.028 mA in LP and between 7.970 and 7.982 mA in HL from -40 to 85 C, at most 0.93% from its target.
+Production trim over 300 fixed-seed samples at tt (`make trim-mc`, commit 72f5cb8): every sample converged. The worst error after trim is 1.89% in LP (sample 167) and 1.87% in HL (sample 108), the least span margin 4.1% (sample 239), and the untrimmed error at code 6 reaches 17.6% (sample 239), above 6% in 125 samples.
 
-Supply to LNA current at tt (`make supply-transfer`): 0.10 mA/V in LP and 0.31 mA/V in HL at 1 kHz, 0.91 and 1.41 mA/V at 10 MHz, and 1.86 and 1.93 mA/V at 1 GHz, where the wiring capacitance of the core dominates.
+Held codes over temperature at tt (`make temp-sweep`, commit 72f5cb8): the codes found at 27 C and 1.5 V are 7 in both ranges, and the LNA current stays between 3.019 and 3.028 mA in LP and between 7.970 and 7.982 mA in HL from -40 to 85 C, at most 0.93% from its target.
 
-Operating point at tt (`make operating-point`): Q1's emitter current is 2.93 mA in LP and 7.74 mA in HL. The LO buffer's tail splits 50.2% to Q6 when quiescent and swings from 0.2% to 99.6% over an LO period with -5 dBm available.
+Supply to LNA current at tt (`make supply-transfer`, commit 72f5cb8): 0.10 mA/V in LP and 0.31 mA/V in HL at 1 kHz, 0.91 and 1.41 mA/V at 10 MHz, and 1.86 and 1.93 mA/V at 1 GHz, where the wiring capacitance of the core dominates.
 
-Crossings (`make crossings`, every block's shortest bench at each crossing, extracted core). Every row holds at every crossing.
+Operating point at tt (`make operating-point`, commit 72f5cb8): Q1's emitter current is 2.93 mA in LP and 7.74 mA in HL. The LO buffer's tail splits 50.2% to Q6 when quiescent and swings from 0.2% to 99.6% over an LO period with -5 dBm available.
 
-| Crossing | Process, passives | Supply, temperature | Gain, worst edge | S11 LP / HL | NF | IIP3 HL | VCE max | PM | Step peak / settle | Trim error LP / HL |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | ff, bcs | 1.4 V, 85 C | 19.71 dB | -12.6 / -22.1 dB | 1.86 dB | 7.7 dBm | 1.39 V | 82.2 deg | 9.5% / 110 ns | 0.06 / 1.66% |
-| ss_bcs_cold | ss HBT, bcs | 1.4 V, -40 C | 26.40 dB | -15.6 / -20.6 dB | 1.06 dB | 3.4 dBm | 1.50 V | 83.2 deg | 19.1% / 126 ns | 2.43 / 1.04% |
-| ss_bcs_hot | ss HBT, bcs | 1.4 V, 85 C | 18.29 dB | -12.6 / -20.6 dB | 2.25 dB | 4.2 dBm | 1.42 V | 98.3 deg | 9.2% / 38 ns | 2.12 / 1.73% |
-| ff_wcs_cold | ff HBT, wcs | 1.6 V, -40 C | 30.97 dB | -16.7 / -15.7 dB | 0.87 dB | 5.8 dBm | 1.57 V | 81.0 deg | 13.8% / 198 ns | 0.26 / 0.16% |
-| ff_hot_high | ff, bcs | 1.6 V, 85 C | 20.18 dB | -12.7 / -21.7 dB | 1.84 dB | 9.7 dBm | 1.39 V | 82.1 deg | 9.4% / 110 ns | 1.52 / 0.08% |
+Crossings (`make crossings`, every block's shortest bench at each crossing, extracted core). The gain, S11, NF, IIP3 and trim columns come from commit 72f5cb8, whose circuit differs from today's only in the 2 pF ground of o1b, and the four corners of the CI run give the same figures of those kinds as before that change. The VCE column comes from the vce bench with the largest test input of each range on commit 9ff83a5, and the phase margin, supply-step and range-change columns from `signoff sim benches/records.toml supply_step bias_loop range_step --corner C` on commit 098046c. Every row holds at every crossing.
 
-The thinnest margins are the settling after a supply step at ff_wcs_cold (198 ns against 200 ns) and the largest collector-emitter voltage there (1.57 V against 1.6 V, in the LO buffer). The untrimmed error at code 6 reads 6.07% with ss HBTs and bcs passives, a stretch figure that gates nothing.
+| Crossing | Process, passives | Supply, temperature | Gain, worst edge | S11 LP / HL | NF | IIP3 HL | VCE max | PM | Step peak / settle | Range change | Trim error LP / HL |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | ff, bcs | 1.4 V, 85 C | 19.71 dB | -12.6 / -22.1 dB | 1.86 dB | 7.7 dBm | 1.39 V | 73.6 deg | 8.8% / 32 ns | 256 ns | 0.06 / 1.66% |
+| ss_bcs_cold | ss HBT, bcs | 1.4 V, -40 C | 26.40 dB | -15.6 / -20.6 dB | 1.06 dB | 3.4 dBm | 1.50 V | 69.2 deg | 18.5% / 96 ns | 214 ns | 2.43 / 1.04% |
+| ss_bcs_hot | ss HBT, bcs | 1.4 V, 85 C | 18.29 dB | -12.6 / -20.6 dB | 2.25 dB | 4.2 dBm | 1.42 V | 83.9 deg | 8.7% / 32 ns | 331 ns | 2.12 / 1.73% |
+| ff_wcs_cold | ff HBT, wcs | 1.6 V, -40 C | 30.97 dB | -16.7 / -15.7 dB | 0.87 dB | 5.8 dBm | 1.57 V | 64.1 deg | 13.2% / 164 ns | 318 ns | 0.26 / 0.16% |
+| ff_hot_high | ff, bcs | 1.6 V, 85 C | 20.18 dB | -12.7 / -21.7 dB | 1.84 dB | 9.7 dBm | 1.39 V | 71.1 deg | 8.7% / 32 ns | 236 ns | 1.52 / 0.08% |
+
+The untrimmed error at code 6 read 6.07% at ss_bcs_cold on commit 72f5cb8, a stretch figure that gates nothing.
 
 ## Getting started
 
@@ -162,12 +169,13 @@ Every bench of `signoff/rxfe.toml` runs on the extracted core, with the mixer, t
 | lna_noise | deck | nf_db, with a noiseless source and a 290 K reference |
 | lna_iip3 | deck | iip3_dbm from -30 and -25 dBm per tone, vce_q2_min_v |
 | trim | command (benches/trim.py) | error_lp_pct, error_hl_pct, span_margin_pct, untrimmed_pct, codes, base current and feed drops |
-| vce | deck with post script | vce_max_v over every HBT group in both ranges |
+| vce | deck with post script | vce_max_v over every HBT group, the largest test input of each range (three transients), and the range, input and group of the worst |
 | bias_loop | deck | pm_deg by Tian's method, broken between vb and vbr |
-| supply_step | deck with post script | peak_pct and settle_ns of the vcclna current through a 0.2 V supply step in 1 ns |
+| supply_step | deck with post script | peak_pct and settle_ns of the vcclna current through a 0.2 V supply step in 1 ns, each level held 3 µs |
+| range_step | deck with post script | settle_ns of the vcclna current after the range pin rises and falls, each range held 3 µs |
 | power | deck | power_lp_mw, power_hl_mw from a transient with the LO on |
 | ctrl_reset | command (Icarus) | unknown_outputs |
-| model | command (benches/model.py) | gain_error_db of the model against the chain in both ranges, and the model's figures at the reset and trimmed codes |
+| model | command (benches/model.py) | gain_error_db, the worst difference between the model and the chain at codes 0, 6 and 15 in both ranges, and the model's figures at the reset and trimmed codes |
 | ctrl_bench | command (Icarus) | failures and checks of the production trim through the serial port around the model |
 | ctrl_flow | command (OpenROAD flow) | drc_violations, setup_slack_ns at the slow corner, hold_slack_ns at the fast corner |
 
@@ -175,11 +183,11 @@ The decks that probe the core's inner nets (vce, lna_iip3, bias_loop) place the 
 
 `signoff/rxfe_core.toml` judges the drawn core alone: the kit's DRC, LVS against the core's schematic, extraction, and the LP noise figure on the extracted core at every corner.
 
-Longer records run outside CI from `benches/records.toml`, which adds the crossings as corners: `make compression`, `make crossings`, `make supply-transfer`, `make operating-point`, `make trim-mc`, `make temp-sweep` and `make mixer-noise`. The model's records are `make model-compression` and `make model-trim`, and `make model-params` refreshes model/params_tt.txt, the typical corner's parameter file that ctrl_bench reads. `make gain-plot` draws doc/gain_band_temp.png, and `make bench-times` prints the wall time of each bench of the last sign-off run.
+Longer records run outside CI from `benches/records.toml`, which adds the crossings as corners: `make compression`, `make crossings`, `make supply-transfer`, `make operating-point`, `make trim-mc`, `make temp-sweep`, `make mixer-noise` and `make vce-limit`. The model's records are `make model-compression` and `make model-trim`, and `make model-params` refreshes model/params_tt.txt, the typical corner's parameter file that ctrl_bench reads. `make gain-plot` draws doc/gain_band_temp.png, and `make bench-times` prints the wall time of each bench of the last sign-off run.
 
 ## Model
 
-The model bench takes its parameters at each corner from block runs on the extracted core, never from the chain that it is compared with. An AC and noise sweep of the LNA over every code of both ranges gives the open-circuit gain, output impedance and noise figure, an operating-point sweep gives the vcclna current of every code (at the corner, and at 27 C and 1.5 V for the trim), and two-tone runs at codes 0, 6 and 15 give the LNA intercept. The mixer with the LO buffer is driven by the LNA's Norton equivalent, a current source into a copy of the load coil and the rest of the output admittance, at the chain's level and 8 dB more. The model then gives the conversion gain as the LNA's gain times the mixer's, each stage limited by a smooth law with the third-order term of its intercept, and the figures of other codes follow the code's current by slopes fitted over the codes. The bench runs the chain in both ranges at code 6 and prints the worse gain error, and the model's figures at the codes that the production trim keeps.
+The model bench takes its parameters at each corner from block runs on the extracted core, never from the chain that it is compared with. An AC and noise sweep of the LNA over every code of both ranges gives the open-circuit gain, output impedance and noise figure, an operating-point sweep gives the vcclna current of every code (at the corner, and at 27 C and 1.5 V for the trim), and two-tone runs at codes 0, 6 and 15 give the LNA intercept. The mixer with the LO buffer is driven by the LNA's Norton equivalent, a current source into a copy of the load coil and the rest of the output admittance, at codes 0, 6 and 15 of both ranges, each with that code's bias voltages and Norton equivalent, at the chain's level and 8 dB more. Q3 is biased from vb, so the mixer's current follows the code as Q1's does. The model gives the conversion gain as the LNA's gain times the mixer's, each stage limited by a smooth law with the third-order term of its intercept. The figures of other codes follow the code's LNA current by slopes fitted over the codes: the LNA's gain, intercept and noise figure, the mixer's gain and intercept, and the supply current outside the LNA. The mixer's intercept stays flat over the codes where the larger level clips the IF (note model-codes). The bench runs the chain at codes 0, 6 and 15 in both ranges, prints the worst gain difference, and prints the model's figures at the codes that the production trim keeps.
 
 ## Layout
 
