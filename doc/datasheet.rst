@@ -108,7 +108,7 @@ The stress clause of the specification holds at the 1.6 V supply with the larges
    * - HL
      - two tones at 5750 and 5850 MHz, -25 dBm each, and one tone at 5796 MHz at -9 dBm
 
-Above these levels the cascode and, in HL, the input device leave their collector-emitter rating. The RF level at which the first HBT reaches 1.6 V with one tone at 5796 MHz and the 1.6 V supply gives the absolute maximum RF input (``make vce-limit``, extracted core, tt and ff_cold on commit 50c7680, the ff_wcs_cold crossing on commit 9ff83a5 with the same circuit).
+The RF level at which the first HBT reaches 1.6 V with one tone at 5796 MHz and the 1.6 V supply gives the absolute maximum RF input (``make vce-limit``, extracted core, tt and ff_cold on commit 50c7680, the ff_wcs_cold crossing on commit 9ff83a5 with the same circuit). Above it the cascode and, in HL, the input device leave their collector-emitter rating.
 
 .. list-table::
    :header-rows: 1
@@ -129,11 +129,6 @@ Above these levels the cascode and, in HL, the input device leave their collecto
      - +1.4 (Q1)
      - +1.5 (Q1)
      - +1.4
-   * - supplies vcc and vcclna (V)
-     -
-     -
-     -
-     - 1.6
 
 In LP the LO buffer sets the largest collector-emitter voltage up to -17 dBm at ff_wcs_cold (-13 dBm at tt), and the cascode Q2 above that, because its collector follows the LNA's output swing above vcclna. In HL the 12 Ω branch across the load holds that swing, so Q1 and Q2 reach 1.6 V only above +1 dBm.
 
