@@ -40,20 +40,19 @@ def current_db(current, reference):
 
 def slope(currents, values, code_ref):
     """Least-squares slope of a figure against 20 log10 of the current, through the reference code."""
-    if set(currents) != set(values) or code_ref not in currents or len(currents) < 2:
-        raise ValueError("a slope needs the reference code and one more, with a current for each")
-    x = {code: current_db(currents[code], currents[code_ref]) for code in currents}
-    spread = sum(x[code] ** 2 for code in currents if code != code_ref)
-    if spread <= 0:
-        raise ValueError("the currents of the codes do not differ")
-    return sum(x[code] * (values[code] - values[code_ref]) for code in currents if code != code_ref) / spread
+    return fit_through_reference(currents, values, code_ref, current_db)
 
 
 def current_slope(currents, values, code_ref):
     """Least-squares slope of a figure against the current itself, through the reference code."""
+    return fit_through_reference(currents, values, code_ref, lambda current, reference: current - reference)
+
+
+def fit_through_reference(currents, values, code_ref, abscissa):
+    """Least-squares slope of values against abscissa(current, reference current), through the reference code."""
     if set(currents) != set(values) or code_ref not in currents or len(currents) < 2:
         raise ValueError("a slope needs the reference code and one more, with a current for each")
-    x = {code: currents[code] - currents[code_ref] for code in currents}
+    x = {code: abscissa(currents[code], currents[code_ref]) for code in currents}
     spread = sum(x[code] ** 2 for code in currents if code != code_ref)
     if spread <= 0:
         raise ValueError("the currents of the codes do not differ")
