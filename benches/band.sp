@@ -9,7 +9,7 @@ band conversion gain of the whole front end at both edges of the band in the low
 * signoff sets fif to each edge (638 and 650 MHz)
 .param fif=644meg frf={9*fif} flo={8*fif} first=16 last=24
 
-xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
+xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top
 
 * rf at -40 dBm and lo at -5 dBm available from 50 ohm
 vrf rfsrc 0 dc 0 sin(0 6.3246m {frf})

@@ -7,7 +7,7 @@ chain_lp conversion gain of the whole front end at the 644 MHz bin
 * the if tank and the switch bases settle within about 15 periods
 .param fif=644meg first=16 last=24
 
-xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
+xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top
 
 * rf at -40 dBm and lo at -5 dBm available from 50 ohm
 vrf rfsrc 0 dc 0 sin(0 6.3246m 5796meg)

@@ -4,7 +4,7 @@ compression input 1 dB compression point of the whole front end at the 644 MHz b
 .include harness.inc
 .param vdd=1.5 rng=0 code=6 amp=6.3246m
 
-xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
+xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top
 
 * rf from 50 ohm at the swept level, lo at -5 dBm available
 vrf rfsrc 0 dc 0 sin(0 {amp} 5796meg)

@@ -6,7 +6,7 @@ lna_noise lna noise figure at 5.8 GHz in the low-power range, referred to a 290 
 .include harness.inc
 .param vdd=1.5 rng=0 code=6
 
-xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
+xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top
 
 * The source resistor is noiseless and its 290 K share is added back in the figure, because
 * the circuit runs at the corner temperature and a hot source would flatter the figure.

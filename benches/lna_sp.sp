@@ -4,7 +4,7 @@ lna_sp lna s-parameters and stability in both ranges with the mixer attached
 .include harness.inc
 .param vdd=1.5 rng=0 code=6
 
-xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
+xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top
 
 * port 1 at rfin, port 2 ac-coupled at lna_out, lo quiescent
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -337,7 +337,7 @@ def chain(folder, header, netlist, vdd, name, code):
     start, stop = IF_WINDOW
     body = "\n".join([
         SUPPLIES,
-        "xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top",
+        "xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top",
         "rload ifp ifn 1k",
         "cload ifp ifn 0.3p",
         f"vrf rfsrc 0 dc 0 sin(0 {EMF_V:.6g} {F_RF:g})",

@@ -5,7 +5,7 @@ power total power with the lo on and no rf, both ranges
 .param rng=0 code=6
 
 * the reference current is measured in series with its pin
-xdut vcclna vcc 0 rfin loin ifp ifn irefpin range trim3 trim2 trim1 trim0 rxfe_top
+xdut vcclna vcc 0 rfin loin ifp ifn irefpin range trim3 trim2 trim1 trim0 lop lon rxfe_top
 viref irefpin iref dc 0
 
 * no rf, lo at -5 dBm available from 50 ohm

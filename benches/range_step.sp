@@ -12,7 +12,7 @@ vlna vcclna 0 {vdd}
 brange range 0 v=v(vcc)*pwl(time, 0, 0, 50n, 0, 51n, 1, 3050n, 1, 3051n, 0, 7u, 0)
 .include supply_follow.inc
 
-xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
+xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top
 rrf rfin 0 50
 rlo loin 0 50
 rload ifp ifn 1k

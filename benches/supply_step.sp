@@ -10,7 +10,7 @@ vlna vcclna 0 pwl(0 1.4 50n 1.4 51n 1.6 3050n 1.6 3051n 1.4)
 brange range 0 v={rng}*v(vcc)
 .include supply_follow.inc
 
-xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
+xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top
 rrf rfin 0 50
 rlo loin 0 50
 rload ifp ifn 1k

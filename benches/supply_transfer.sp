@@ -9,7 +9,7 @@ vlna vcclna 0 dc {vdd} ac 1
 brange range 0 v={rng}*v(vcc)
 .include supply_follow.inc
 
-xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 rxfe_top
+xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top
 rrf rfin 0 50
 rlo loin 0 50
 rload ifp ifn 1k

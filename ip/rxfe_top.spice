@@ -1,5 +1,5 @@
 * rxfe_top
-.subckt rxfe_top vcclna vcc gnd rfin loin ifp ifn iref range trim3 trim2 trim1 trim0
+.subckt rxfe_top vcclna vcc gnd rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon
 xcore vcclna vcc gnd rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vb vblo bp rxfe_lna_core
 xmixer vcc gnd lna_out lop lon ifp ifn ifc vb range rxfe_mixer
 xlobuf vcc gnd loin lop lon vblo rxfe_lobuf
