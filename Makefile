@@ -2,13 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rxfe.toml
 CORE := signoff/rxfe_core.toml
+RX := signoff/rxfe_rx.toml
 RECORDS := benches/records.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 CROSSINGS := ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_hot_high
 GDS := build/gds/rxfe_lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: deps test chain density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot vce-limit clean
+.PHONY: deps test chain receiver density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot vce-limit clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -19,6 +20,10 @@ test: deps
 # main job: the whole chain in the low-power range at typical
 chain: layout
 	$(SIGNOFF) sim $(CONFIG) chain_lp --corner tt
+
+# the receiver to baseband in the low-power range at typical
+receiver: layout
+	$(SIGNOFF) sim $(RX) rx_bb --corner tt
 
 # input device sizing, then the chosen network at every corner
 density: deps layout
@@ -40,6 +45,7 @@ rules: layout
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE)
+	$(SIGNOFF) run $(RX)
 
 pending:
 	cat signoff/pending

@@ -21,13 +21,13 @@ def block(device):
     return BLOCKS.get(device, "bias cell")
 
 
-def parse_wrdata(text):
+def parse_wrdata(text, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise ValueError("empty waveform file")
     names = lines[0]
-    if names[0] != "time" or len(names) < 2:
+    if names[0] != scale or len(names) < 2:
         raise ValueError(f"unexpected header {names[:3]}")
     columns = {name: [] for name in names}
     for number, fields in enumerate(lines[1:], start=2):
@@ -38,8 +38,8 @@ def parse_wrdata(text):
             if not math.isfinite(value):
                 raise ValueError(f"line {number}: {name} is {field}")
             columns[name].append(value)
-    if len(columns["time"]) < MIN_POINTS:
-        raise ValueError(f"only {len(columns['time'])} time points")
+    if len(columns[scale]) < MIN_POINTS:
+        raise ValueError(f"only {len(columns[scale])} points")
     return columns
 
 
