@@ -33,10 +33,7 @@ vifn ifn ifc dc 0 ac 0.5 180
 op
 let vcm2 = v(xdut.vcm2)
 print vcm2
-ac lin 1 644meg 644meg
-let y = -i(vifp)/(v(ifp)-v(ifn))
-let r_ohm = 1/real(y)
-let c_pf = imag(y)/(2*pi*644e6)*1e12
-print r_ohm c_pf
 .endc
+
+.include meas/if_admittance.inc
 .end

@@ -77,6 +77,8 @@ DECKS = [
     ("lna_noise.sp", "meas/nf.inc", "meas_nf.sp", [r"^vsrc ", r"^rsrc "]),
     ("lna_iip3.sp", "meas/iip3.inc", "meas_iip3.sp", [r"^vtone1 ", r"^vtone2 ", r"^rsrc ", r"^\.tran "]),
     ("lna_sp.sp", "meas/sparam.inc", "meas_sparam.sp", [r"^v1 ", r"^v2 "]),
+    ("mixer2_alone.sp", "meas/iq_bin.inc", "meas_iq_bin.sp", [r"^\.param fbb=", r"^\.tran "]),
+    ("if_load.sp", "meas/if_admittance.inc", "meas_if_admittance.sp", [r"^vifp ", r"^vifn "]),
 ]
 
 
