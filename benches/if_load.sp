@@ -12,7 +12,8 @@ vp180 p180 0 0
 vp270 p270 0 0
 
 * reference stand-in
-iref vcc iref 50u
+vref vref 0 {vdd}
+iref vref iref 50u
 xqr1 iref iref er1 0 npn13G2 Nx=5
 xqr2 iref iref er2 0 npn13G2 Nx=5
 xrr1 er1 0 0 rppd w=0.5u l=7.4u
@@ -32,7 +33,8 @@ vifn ifn ifc dc 0 ac 0.5 180
 .control
 op
 let vcm2 = v(xdut.vcm2)
-print vcm2
+let supply_ma = -i(vcc)*1e3
+print vcm2 supply_ma
 .endc
 
 .include meas/if_admittance.inc
