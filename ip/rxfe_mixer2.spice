@@ -34,7 +34,8 @@ xchqp bbqp gnd cap_cmim w=63.2e-6 l=63.2e-6
 xchqn bbqn gnd cap_cmim w=63.2e-6 l=63.2e-6
 
 * vcm2 from the reference
-* The copy has the reference's emitter drop, so it carries 5 uA, and the pmos mirror gives 8 times that.
+* The copy has the reference's emitter drop, so it carries 5 uA. The pmos mirror is 8 to 1, and its
+* output, with its drain near vcc, gives 43 uA.
 xqcm pcm iref ecm gnd npn13G2 Nx=1
 xrcm ecm gnd gnd rppd w=0.5e-6 l=38.2e-6 $ 20 kohm
 xmpd pcm pcm vcc vcc sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
