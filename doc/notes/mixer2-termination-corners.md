@@ -4,7 +4,7 @@ The IF input of rxfe_mixer2 with the switches open must read 900 to 1100 Ω at e
 
 The first version therefore made each half of two short rppd in series (w = 1 µm, l = 0.7 µm). Their contact heads are a fixed 35 Ω·µm that does not follow the sheet corner, and they carry about a quarter of the resistance. That version (never committed, `signoff sim` of benches/if_load.sp on the schematic) read r_ohm = 1032.1, 1111.6, 1094.6 and 975.9 Ω at tt, ss_cold, ss_hot and ff_cold, and failed at ss_cold. The resistors alone were 499.7 Ω a side at tt. The other 3 % comes from the 5 pF coupling capacitor in series, whose reactance and the parasitics on the switch side raise the parallel resistance seen at ifp and ifn.
 
-Fix: the resistors were shortened to l = 0.66 µm, which centres the spread. On commit f316c47 (`signoff sim build/work/NAME.toml if_load --corner C`, schematic) the bench reads:
+Fix: the resistors were shortened to l = 0.66 µm, which centres the spread. On commit 64362a8 the bench reads as follows, run on the schematic one corner at a time with `signoff sim CONFIG if_load --corner C` from a working configuration that includes signoff/rxfe.toml and adds rxfe_mixer2 and the bench.
 
 | Corner | r_ohm | c_pf | vcm2 (V) |
 |---|---|---|---|
