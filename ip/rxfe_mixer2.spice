@@ -6,8 +6,9 @@ xccp ifp ap cap_cmim w=57.7e-6 l=57.7e-6 $ 5 pf, 50 ohm at 644 mhz
 xccn ifn an cap_cmim w=57.7e-6 l=57.7e-6
 
 * if termination, 2 x 500 ohm to vcm2
-* Each half is two short, wide rppd in series. The contact heads do not follow the sheet
-* corner and fall with temperature, so they trim the spread of the termination at wcs and bcs.
+* Each half is two short rppd in series. Their contact heads carry about a quarter of the
+* resistance, do not follow the sheet corner and fall with temperature, so the termination
+* stays inside 1 kohm +-10 % at wcs and bcs.
 xrtp1 ap tp gnd rppd w=1e-6 l=0.66e-6
 xrtp2 tp vcm2 gnd rppd w=1e-6 l=0.66e-6
 xrtn1 an tn gnd rppd w=1e-6 l=0.66e-6
