@@ -64,13 +64,15 @@ xrb2p vbc c2p gnd rppd w=0.5u l=38.2u
 xrb2n vbc c2n gnd rppd w=0.5u l=38.2u
 
 * second stage master, 0.15 mA
+* The hold pairs of the later stages are twice the data pairs, so that the symmetric state
+* regenerates even while a weak clock steers only part of the tail.
 xm2mt t2m nd gnd gnd sg13_lv_nmos w=15u l=0.5u ng=3 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 xm2mcp a2m c2p t2m gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u pd=9.36u
 xm2mcn b2m c2n t2m gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u pd=9.36u
 xm2mdp m2n s2n a2m gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm2mdn m2p s2p a2m gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm2mhp m2n m2p b2m gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm2mhn m2p m2n b2m gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2mhp m2n m2p b2m gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
+xm2mhn m2p m2n b2m gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
 xr2mp vcc m2p gnd rppd w=0.5u l=4.45u $ 2.4 kohm
 xr2mn vcc m2n gnd rppd w=0.5u l=4.45u
 
@@ -80,8 +82,8 @@ xm2scp a2s c2n t2s gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u
 xm2scn b2s c2p t2s gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u pd=9.36u
 xm2sdp s2n m2p a2s gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm2sdn s2p m2n a2s gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm2shp s2n s2p b2s gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm2shn s2p s2n b2s gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2shp s2n s2p b2s gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
+xm2shn s2p s2n b2s gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
 xr2sp vcc s2p gnd rppd w=0.5u l=4.45u
 xr2sn vcc s2n gnd rppd w=0.5u l=4.45u
 
@@ -97,8 +99,8 @@ xm3mcp a3m c3p t3m gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u
 xm3mcn b3m c3n t3m gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u pd=9.36u
 xm3mdp in qn a3m gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm3mdn ip qp a3m gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm3mhp in ip b3m gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm3mhn ip in b3m gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm3mhp in ip b3m gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
+xm3mhn ip in b3m gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
 xr3mp vcc ip gnd rppd w=0.5u l=6.15u $ 3.3 kohm
 xr3mn vcc in gnd rppd w=0.5u l=6.15u
 
@@ -108,8 +110,8 @@ xm3scp a3s c3n t3s gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u
 xm3scn b3s c3p t3s gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u pd=9.36u
 xm3sdp qn ip a3s gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm3sdn qp in a3s gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm3shp qn qp b3s gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm3shn qp qn b3s gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm3shp qn qp b3s gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
+xm3shn qp qn b3s gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
 xr3sp vcc qp gnd rppd w=0.5u l=6.15u
 xr3sn vcc qn gnd rppd w=0.5u l=6.15u
 
