@@ -36,13 +36,15 @@ xrb1p vbc c1p gnd rppd w=0.5u l=38.2u $ 20 kohm
 xrb1n vbc c1n gnd rppd w=0.5u l=38.2u
 
 * first stage master, 0.35 mA
+* The hold pairs of every stage are twice the data pairs, so that the symmetric state
+* regenerates even while a weak clock steers only part of the tail.
 xm1mt t1m nd gnd gnd sg13_lv_nmos w=35u l=0.5u ng=5 as=7.14p ad=7.14p ps=44.08u pd=44.08u
 xm1mcp a1m c1p t1m gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
 xm1mcn b1m c1n t1m gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
 xm1mdp m1n s1n a1m gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
 xm1mdn m1p s1p a1m gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
-xm1mhp m1n m1p b1m gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
-xm1mhn m1p m1n b1m gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
+xm1mhp m1n m1p b1m gnd sg13_lv_nmos w=12u l=0.13u ng=4 as=2.04p ad=2.04p ps=14.72u pd=14.72u
+xm1mhn m1p m1n b1m gnd sg13_lv_nmos w=12u l=0.13u ng=4 as=2.04p ad=2.04p ps=14.72u pd=14.72u
 xr1mp vcc m1p gnd rppd w=1u l=3.65u $ 1 kohm
 xr1mn vcc m1n gnd rppd w=1u l=3.65u
 
@@ -52,8 +54,8 @@ xm1scp a1s c1n t1s gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u
 xm1scn b1s c1p t1s gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
 xm1sdp s1n m1p a1s gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
 xm1sdn s1p m1n a1s gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
-xm1shp s1n s1p b1s gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
-xm1shn s1p s1n b1s gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=2.04p ps=7.36u pd=14.36u
+xm1shp s1n s1p b1s gnd sg13_lv_nmos w=12u l=0.13u ng=4 as=2.04p ad=2.04p ps=14.72u pd=14.72u
+xm1shn s1p s1n b1s gnd sg13_lv_nmos w=12u l=0.13u ng=4 as=2.04p ad=2.04p ps=14.72u pd=14.72u
 xr1sp vcc s1p gnd rppd w=1u l=3.65u
 xr1sn vcc s1n gnd rppd w=1u l=3.65u
 
@@ -64,8 +66,6 @@ xrb2p vbc c2p gnd rppd w=0.5u l=38.2u
 xrb2n vbc c2n gnd rppd w=0.5u l=38.2u
 
 * second stage master, 0.15 mA
-* The hold pairs of the later stages are twice the data pairs, so that the symmetric state
-* regenerates even while a weak clock steers only part of the tail.
 xm2mt t2m nd gnd gnd sg13_lv_nmos w=15u l=0.5u ng=3 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 xm2mcp a2m c2p t2m gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u pd=9.36u
 xm2mcn b2m c2n t2m gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u pd=9.36u
