@@ -56,6 +56,9 @@ ikick ip in pwl(0 0 2n 0 2.02n 5u 2.1n 5u 2.12n 0 3.5n 0 3.52n 5u 3.6n 5u 3.62n 
 * run and its length follows flo. The nominal level runs 20 ns, because the ac-coupled inputs of
 * the lo2 driver take up their mean over about 12 ns and the phase and duty need it. The lower
 * levels only count periods and stop at 16 ns, which leaves about 9 ns for the divider to start.
+* The phase error of two adjacent phases is the spacing of their pulse centres, halfway between
+* the vcc/2 crossings of each rise and fall, less a quarter period. The worst of the four pairs is
+* printed, and beside it the error of p0 - p180 against p90 - p270.
 .option method=gear reltol=1e-4
 .save v(losrc) v(vccif2) v(p0) v(p90) v(p180) v(p270) i(vif2) i(vmdiv)
 .control
