@@ -39,6 +39,15 @@ xrb5 vcc b5 gnd rppd w=1e-6 l=29e-6 $ same as xrb4
 xclo4 lop b4 cap_cmim w=20e-6 l=20e-6 $ 0.6 pf, several times the switch input capacitance
 xclo5 lon b5 cap_cmim w=20e-6 l=20e-6 $ same as xclo4
 
+* hl if shunt
+* In hl the shunt holds the if within 0.25 V a side with the two-tone pair, which the second
+* mixer's switches need. The pmos sits at the centre, so its terminals move symmetrically about
+* a fixed common mode and its channel stays linear. It is kept narrow because its overlap
+* capacitance, off in lp, detunes the lp tank.
+xrshp ifp shp gnd rppd w=4e-6 l=0.5e-6 $ 50 ohm
+xrshn ifn shn gnd rppd w=4e-6 l=0.5e-6 $ same as xrshp
+xmsh shp rangeb shn vcc sg13_lv_pmos w=12u l=0.13u ng=4 as=2.04p ad=2.24p ps=10.42u pd=11.02u $ about 190 ohm, on in hl
+
 * if common-mode feed
 * The if coils return to ifc, about 0.27 V below vcc in both ranges, so that the conducting
 * switch saturates and clips the if swing before the switch that is off sees 1.6 V. The hl
