@@ -106,7 +106,7 @@ def test_lp_levels_of_the_deck_stop_at_the_largest_test_input():
 
     assert low == list(LP_LEVELS) and max(low) == -25
     assert high == list(HL_LEVELS) and max(high) == -9
-    for levels, p1db in ((low, -32.9), (high, -19.2)):
+    for levels, p1db in ((low, -32.9), (high, -18.3)):
         assert sum(1 for level in levels if abs(level - p1db) <= 2) >= 4
 
 
