@@ -29,12 +29,14 @@ At code 15 the same testbench gives 0.262 / 0.268 V at ss_cold and 0.226 / 0.221
 
 HL small-signal conversion gain at code 6 after the change (`signoff sim signoff/rxfe.toml chain_lp --corner C --at rng=1`, commit d9caaf0, extracted LNA core, schematic mixer): 3.85 dB at tt, 7.24 dB at ss_cold, 3.08 dB at ss_hot and 3.85 dB at ff_cold. The model bench at tt (commit d9caaf0) gives the chain 2.02, 3.85 and 5.97 dB at codes 0, 6 and 15.
 
-Figures at tt after the change (commit d9caaf0 unless named, extracted LNA core, schematic mixer):
+Figures at tt unless named, after the change (commit d9caaf0 unless named, extracted LNA core, schematic mixer). The LP band edge at ss_hot, the worst point of the band row, loses 0.027 dB to the same detuning, more than the 0.004 dB at tt.
 
 | Figure | Before | After |
 |---|---|---|
 | chain_lp conv_gain_db | 24.930 dB (9a6c665) | 24.926 dB |
 | band at 638 / 650 MHz IF | 24.661 / 25.120 dB (9a6c665) | 24.663 / 25.109 dB |
+| band at 638 / 650 MHz IF, ss_hot | 19.95 / 19.747 dB (9a6c665) | 19.93 / 19.72 dB |
+| lna_iip3 iip3_dbm, HL | 6.969 dBm (9a6c665) | 6.913 dBm |
 | vce_max_v, 1.6 V | 1.4631 V (9a6c665) | 1.4631 V |
 | vce_max_hl_tone_v, 1.6 V | 1.4287 V (9a6c665) | 1.4237 V |
 | vce_max_v at ff_cold, 1.6 V | 1.52 V (CI run of 098046c) | 1.522 V |
