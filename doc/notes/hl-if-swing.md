@@ -29,7 +29,7 @@ At code 15 the same testbench gives 0.262 / 0.268 V at ss_cold and 0.226 / 0.221
 
 HL small-signal conversion gain at code 6 after the change (`signoff sim signoff/rxfe.toml chain_lp --corner C --at rng=1`, commit d9caaf0, extracted LNA core, schematic mixer): 3.85 dB at tt, 7.24 dB at ss_cold, 3.08 dB at ss_hot and 3.85 dB at ff_cold. The model bench at tt (commit d9caaf0) gives the chain 2.02, 3.85 and 5.97 dB at codes 0, 6 and 15.
 
-Figures at tt unless named, after the change (commit d9caaf0 unless named, extracted LNA core, schematic mixer). The LP band edge at ss_hot, the worst point of the band row, loses 0.027 dB to the same detuning, more than the 0.004 dB at tt.
+Figures at tt unless named, after the change (commit d9caaf0 unless named, extracted LNA core, schematic mixer). The LP band edge at ss_hot, the worst point of the band row, loses 0.027 dB with the switch in place, more than the 0.004 dB at tt, and the cause of the larger loss there was not traced.
 
 | Figure | Before | After |
 |---|---|---|
