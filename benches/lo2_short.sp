@@ -32,6 +32,15 @@ xlobuf vcc 0 loin lop lon vblo rxfe_lobuf
 xdiv vccdiv 0 lop lon iref if2en ip in qp qn rxfe_div8
 xlo2 vccif2 0 ip in qp qn if2en p0 p90 p180 p270 rxfe_lo2
 
+* the first mixer's switching pair, the lo buffer's other load, at its lp current
+xclo4 lop b4 cap_cmim w=20e-6 l=20e-6
+xclo5 lon b5 cap_cmim w=20e-6 l=20e-6
+xrb4 vcc b4 0 rppd w=1e-6 l=29e-6
+xrb5 vcc b5 0 rppd w=1e-6 l=29e-6
+xq4 vcc b4 tail 0 npn13G2 Nx=3
+xq5 vcc b5 tail 0 npn13G2 Nx=3
+itail tail 0 1.7m
+
 * two first-cut mixer switches on each phase, channels at vcm2
 vcm2 vcm2 0 0.25
 xs0a vcm2 p0 vcm2 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=3.4p ps=12.68u pd=13.36u
