@@ -19,6 +19,14 @@ rrf rfsrc rfin 50
 vlo losrc 0 dc 0 sin(0 0.35566 5152meg)
 rlo losrc loin 50
 
+* noise stand-in
+* The divider's symmetric state is an exact solution of a noiseless transient, so a seeded
+* random current of 1 uA rms across the master outputs of each stage starts it, as noise does
+* in silicon.
+inoise1 xdiv.m1p xdiv.m1n dc 0 trrandom(2 50p 0 1u 0)
+inoise2 xdiv.m2p xdiv.m2n dc 0 trrandom(2 50p 0 1u 0)
+inoise3 ip in dc 0 trrandom(2 50p 0 1u 0)
+
 .save v(ifp) v(ifn)
 .control
 set wr_singlescale

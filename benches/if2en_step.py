@@ -15,7 +15,7 @@ IF_HZ = 660.1e6
 LO2_HZ = 644e6
 BASEBAND_HZ = 16.1e6
 STEP = 40e-9
-STOP = 127.2e-9
+STOP = 170e-9
 
 # before: ten if periods ending at the step; after: one baseband period ending at the stop
 BEFORE = (STEP - 10 / IF_HZ, STEP)

@@ -14,13 +14,21 @@ rrf rfsrc rfin 50
 vlo losrc 0 dc 0 sin(0 0.35566 5152meg)
 rlo losrc loin 50
 
-* The last 62.11 ns hold whole periods of the if and of lo2, so the kick of the switches
-* at lo2 stays out of the if bin.
+* noise stand-in
+* The divider's symmetric state is an exact solution of a noiseless transient, so a seeded
+* random current of 1 uA rms across the master outputs of each stage starts it, as noise does
+* in silicon.
+inoise1 xdut.xdiv.m1p xdut.xdiv.m1n dc 0 trrandom(2 50p 0 1u 0)
+inoise2 xdut.xdiv.m2p xdut.xdiv.m2n dc 0 trrandom(2 50p 0 1u 0)
+inoise3 xdut.ip xdut.in dc 0 trrandom(2 50p 0 1u 0)
+
+* The divider's bias takes about 40 ns to come up after if2en rises. The last 62.11 ns hold
+* whole periods of the if and of lo2, so the kick of the switches at lo2 stays out of the if bin.
 .save v(bbip) v(bbin) v(bbqp) v(bbqn) v(ifp) v(ifn)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 127.2n 0 2p
+tran 2p 170n 0 2p
 let bbi = v(bbip)-v(bbin)
 let bbq = v(bbqp)-v(bbqn)
 let ifd = v(ifp)-v(ifn)

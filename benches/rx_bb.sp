@@ -13,6 +13,14 @@ rrf rfsrc rfin 50
 vlo losrc 0 dc 0 sin(0 0.35566 5152meg)
 rlo losrc loin 50
 
+* noise stand-in
+* The divider's symmetric state is an exact solution of a noiseless transient, so a seeded
+* random current of 1 uA rms across the master outputs of each stage starts it, as noise does
+* in silicon.
+inoise1 xdut.xdiv.m1p xdut.xdiv.m1n dc 0 trrandom(2 50p 0 1u 0)
+inoise2 xdut.xdiv.m2p xdut.xdiv.m2n dc 0 trrandom(2 50p 0 1u 0)
+inoise3 xdut.ip xdut.in dc 0 trrandom(2 50p 0 1u 0)
+
 .save v(bbip) v(bbin) v(bbqp) v(bbqn) v(ifp) v(ifn) v(xdut.xmix2.ap) v(xdut.xmix2.an) i(vif2) i(vcc) i(vlna)
 .control
 set wr_singlescale

@@ -17,7 +17,7 @@ xmc2 sc2 if2en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmpd pd pd vcc vcc sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmpoff pd if2en vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpn nd pd vcc vcc sg13_lv_pmos w=16u l=1u ng=2 as=2.72p ad=5.44p ps=17.36u pd=32.68u $ 20 uA
-xmpb vbc pd vcc vcc sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 uA
+xmpb vbc pd vcc vcc sg13_lv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ 40 uA
 
 * tail mirror
 xmnd nd nd gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -25,9 +25,11 @@ xmnoff nd if2enb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 
 * clock bias
 * The clock gates sit one vgs plus 0.25 V up, so the tails keep their saturation at ss and -40 C.
-xrbc vbc vbcl gnd rppd w=0.5u l=48u $ 25 kohm
-xmbc vbcl vbcl gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcbc vbc gnd cap_cmim w=18u l=18u $ 0.5 pF
+* Its 40 uA charges the clock feeds and their coupling capacitors within about 20 ns of if2en
+* rising. At 10 uA and 0.5 pF the bias took over 80 ns and the divider stalled on the way.
+xrbc vbc vbcl gnd rppd w=0.5u l=12u $ 6.25 kohm
+xmbc vbcl vbcl gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcbc vbc gnd cap_cmim w=8u l=8u $ 0.1 pF
 
 * first stage clock, 30 fF from the lo buffer
 xck1p lop c1p cap_cmim w=4.4u l=4.4u $ 30 fF with its edge

@@ -106,7 +106,7 @@ def test_slower_settling_reads_longer():
 
 def test_baseband_still_moving_at_the_end_fails():
     with pytest.raises(ValueError):
-        if2en_step.measure(mode_change(tau=40e-9))
+        if2en_step.measure(mode_change(tau=200e-9))
 
 
 def test_no_baseband_fails():
