@@ -47,3 +47,5 @@ Figures at tt unless named, after the change (commit d9caaf0 unless named, extra
 | ctrl_bench failures / checks | 0 / 102 | 0 / 102 (commit 94bb8d9) |
 
 Compression at tt (`make compression`, commit 94bb8d9): -32.49 dBm in LP (24.93 dB small-signal gain) and -18.26 dBm in HL (3.85 dB), against -32.48 and -18.88 dBm before. The HL point rises by only 0.6 dB, because the LNA and Q3, and not the IF, now set HL compression.
+
+In the receiver the running second mixer loads the first IF (note mixer2-if-loading), so the swing at the switches is smaller than with the bench load. The if_swing bench of the receiver gives 0.183 V at ss_cold and code 15 (`signoff sim signoff/rxfe_rx.toml if_swing --corner ss_cold --at code=15` on commit c4ed779, extracted LNA core, schematic second IF), within the 0.25 V that the switches need. The 0.268 V above is the first IF with if2en low, when the switches are open.
