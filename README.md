@@ -2,12 +2,14 @@
 
 nisrxfrontend is the 5.8 GHz ISM receiver front end of an industrial wireless sensor chip on IHP SG13G2. An inductively degenerated cascode LNA drives a single-balanced mixer whose LC load is tuned to a 644 MHz first IF. A differential-pair LO buffer acts as the balun for the 5152 MHz LO, and a bias cell holds an HBT replica of the LNA input device at a current set by an external reference, a 4-bit production trim code and the range pin. The low-power range (LP) runs the LNA at 3.0 mA, and the high-linearity range (HL) at 8.0 mA.
 
+The receiver rxfe_rx continues to baseband as a sliding-IF receiver. The first LO is 8/9 of the RF, and a divide-by-8 of the first LO gives the second LO in quadrature, so the wanted channel lands at zero frequency. A passive NMOS I/Q mixer, driven by four 25 % phases, converts the first IF to the I and Q baseband. With if2en low the second IF is off and ifp and ifn serve as the first-IF outputs into the specification's 1 kΩ ∥ 0.3 pF, which the second mixer's termination presents.
+
 ```
- rfin ─ Cb ─ Lg ─┬─ Q1 ─ Q2 ─┬─ lna_out ─ Q3 ─ Q4/Q5 ─┬─ ifp/ifn ─ 1 kΩ ∥ 0.3 pF
-                 Cex  │  Ls   Lload                   ▲     Lif ∥ Cif
-                      │   (coils outside the core)    │ lop/lon
+ rfin ─ Cb ─ Lg ─┬─ Q1 ─ Q2 ─┬─ lna_out ─ Q3 ─ Q4/Q5 ─┬─ ifp/ifn ─ Cc ─ 2 x 500 Ω to vcm2 ─ rxfe_mixer2 ─ bbip/bbin, bbqp/bbqn
+                 Cex  │  Ls   Lload                   ▲     Lif ∥ Cif                               ▲
+                      │   (coils outside the core)    │ lop/lon ─ rxfe_div8 ─ i, q ─ rxfe_lo2 ─ p0, p90, p180, p270
    iref, range, trim[3:0] ─ rxfe_bias ─────┴─ vb, vblo ─ rxfe_lobuf ─ loin
-   └──────── rxfe_lna_core ────────┘
+   └──────── rxfe_lna_core ────────┘        └──────────── rxfe_top ────────────┘   second IF on vccif2, if2en
 ```
 
 ## Results
@@ -97,7 +99,7 @@ make chain    # the whole chain in LP at typical, prints conv_gain_db
 make test     # installs the Python packages of requirements.txt and runs the tests
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+`make receiver` runs the whole receiver to baseband in LP at typical, `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
 
 ## Blocks
 
@@ -108,10 +110,14 @@ Every block is a hand-written SPICE subcircuit built from npn13G2, rsil, rppd an
 | LNA | ip/rxfe_lna.spice | 9.6 pF DC block, Q1 (ten npn13G2 of Nx = 4), cascode Q2 with its base decoupled near vcc, 8 kΩ base feed, Cex with 380 fF switched in for HL, 180 Ω load de-Q with a PMOS-switched 12 Ω HL branch |
 | Bias cell | ip/rxfe_bias.spice | reference mirror, 4-bit trim array, replica of Q1 with its 80 kΩ N x R_F feed and the rsil copy of the Ls loss, two-stage NPN error amplifier, LO buffer bias |
 | LNA core | ip/rxfe_lna_core.spice | rxfe_lna and rxfe_bias, the drawn cell (layout/rxfe_lna_core.py) |
-| Mixer | ip/rxfe_mixer.spice | RF coupling, six Q3 legs with 60 Ω of rsil each that an NMOS shorts in LP, switching pair, LO coupling, IF tank capacitors and the IF common-mode feed with a second branch in HL |
+| Mixer | ip/rxfe_mixer.spice | RF coupling, six Q3 legs with 60 Ω of rsil each that an NMOS shorts in LP, switching pair, LO coupling, IF tank capacitors, the IF common-mode feed with a second branch in HL, and a PMOS-switched shunt across the IF in HL |
 | LO buffer | ip/rxfe_lobuf.spice | DC block, 50 Ω termination, pair with unequal loads for amplitude balance |
 | Coil | ip/rxfe_coil.spice | lumped coil model |
-| Front end | ip/rxfe_top.spice | the blocks with Lg 1.35 nH, Ls 0.22 nH, Lload 0.7 nH and two 15 nH IF coils |
+| Front end | ip/rxfe_top.spice | the blocks with Lg 1.35 nH, Ls 0.22 nH, Lload 0.7 nH and two 15 nH IF coils, with lop and lon brought out |
+| Divider | ip/rxfe_div8.spice | three CML divide-by-2 stages of NMOS master-slave latches with rppd loads (0.35, 0.15 and 0.10 mA a latch), tails from an NMOS mirror fed by copies of the reference, the first clock pair coupled to lop and lon by 30 fF each |
+| LO2 driver | ip/rxfe_lo2.spice | AC-coupled self-biased inverters from CML to CMOS, four 25 % phases from NOR gates of adjacent 50 % phases, gate drivers skewed to leave a gap between phases |
+| I/Q mixer | ip/rxfe_mixer2.spice | 5 pF coupling capacitors, 2 x 500 Ω termination to vcm2 with 0.24 pF across the input, eight NMOS switches of 10 µm, 6 pF hold capacitors, vcm2 at 0.25 V from a reference copy into rppd |
+| Receiver | ip/rxfe_rx.spice | rxfe_top with rxfe_div8, rxfe_lo2 and rxfe_mixer2 on their own supply |
 | Control | rtl/rxfe_ctrl.sv | one trim code for each range, serial port that loads a frame of exactly five bits, reset to code 6 |
 | Model | model/rxfe_model.sv | real-number model: LNA current, supply current, conversion gain, LNA intercept and noise figure for each range and code, IF amplitude against input level |
 
@@ -128,6 +134,17 @@ Every block is a hand-written SPICE subcircuit built from npn13G2, rsil, rppd an
 | iref | input | 50 µA reference current fed from vcc |
 | range | input | low for LP, vcc for HL |
 | trim3 to trim0 | input | trim code at CMOS levels, from rxfe_ctrl |
+
+### Pins of rxfe_rx
+
+rxfe_rx has the pins of rxfe_top and these.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vccif2 | supply | divider, LO2 driver and I/Q mixer, 1.4 to 1.6 V, whose current the tester reads |
+| if2en | input | vcc runs the second IF, low leaves it off with the switches open |
+| bbip, bbin | output | I baseband, differential, common mode near 0.25 V, into 10 kΩ ∥ 1 pF |
+| bbqp, bbqn | output | Q baseband, the same |
 
 ## Input device sizing
 
@@ -182,6 +199,17 @@ Every bench of `signoff/rxfe.toml` runs on the extracted core, with the mixer, t
 The decks that probe the core's inner nets (vce, lna_iip3, bias_loop) place the core themselves and include `benches/frontend.inc` for the rest of rxfe_top, because signoff maps inner nets to the extracted netlist only behind an instance in the deck. The measurements are in benches/meas/ and benches/*.py, and each has known-answer tests under tests/.
 
 `signoff/rxfe_core.toml` judges the drawn core alone: the kit's DRC, LVS against the core's schematic, extraction, and the LP noise figure on the extracted core at every corner.
+
+`signoff/rxfe_rx.toml` judges the receiver, with the LNA core extracted and the other blocks as schematics. Its decks include benches/receiver.inc, which places rxfe_rx with the baseband loads and a supply of its own on vccif2. The divider's symmetric state is an exact solution of a noiseless transient, so every bench that holds the divider puts a seeded random current of 1 µA rms across the master outputs of each stage, as device noise does in silicon.
+
+| Bench | Kind | Figures |
+|---|---|---|
+| rx_bb | deck with post script | LP at -40 dBm, RF 5812.1 MHz and LO 5152 MHz, one transient of 160 ns read over two baseband periods of 62.1 ns: gain of I and Q from the available source voltage to the differential baseband (conv_gain_db is the worse), the I/Q gain and phase errors, the first IF's gain and swing at the switches, the vccif2 current and the receiver's total power |
+| if_swing | deck with post script | HL with the two-tone pair at -25 dBm each: the largest swing of each side of the first IF at the switches, and the largest on-resistance of a switch over that swing from a DC sweep of a replica |
+| lo2_short | deck with post script | the LO buffer, divider and LO2 driver loaded by the switch gates and the first mixer's switching pair, at LO 5089 and 5222 MHz: division, phase error at the gates, duty cycle of each phase, the lowest LO level that divides by 8, and the vccif2 current |
+| if_load | deck | parallel resistance and capacitance of the IF input with the phases low at 644 MHz, and vcm2 |
+| div_load | deck with post script | LP conversion gain of rxfe_top with the running divider on lop and lon and without it, and the difference |
+| if2en_step | deck with post script | the first IF before and after if2en rises at 40 ns, and the time for the baseband envelope to stay within 3 % of its final level |
 
 Longer records run outside CI from `benches/records.toml`, which adds the crossings as corners: `make compression`, `make crossings`, `make supply-transfer`, `make operating-point`, `make trim-mc`, `make temp-sweep`, `make mixer-noise` and `make vce-limit`. The model's records are `make model-compression` and `make model-trim`, and `make model-params` refreshes model/params_tt.txt, the typical corner's parameter file that ctrl_bench reads. `make gain-plot` draws doc/gain_band_temp.png, and `make bench-times` prints the wall time of each bench of the last sign-off run.
 
