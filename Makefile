@@ -125,6 +125,7 @@ gain-plot: deps layout
 bench-times:
 	$(PYTHON) scripts/bench_times.py build/signoff/rxfe/spec
 	$(PYTHON) scripts/bench_times.py build/signoff/rxfe_core/spec
+	$(PYTHON) scripts/bench_times.py build/signoff/rxfe_rx/spec
 
 clean:
 	rm -rf build

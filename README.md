@@ -14,16 +14,16 @@ The receiver rxfe_rx continues to baseband as a sliding-IF receiver. The first L
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commit 098046c (`.ci/run`, which runs `signoff run signoff/rxfe.toml` and `signoff run signoff/rxfe_core.toml`, both SIGNOFF PASS). The LNA core (rxfe_lna_core) is the extracted layout with its wiring capacitance, and the mixer, the LO buffer and the coils are schematics with estimated wire loads. Model rows compare the real-number model with those transistors, and logic rows come from the RTL in Icarus and the OpenROAD flow. Corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_cold (1.6 V, -40 C), and the stress row runs at 1.6 V at each of them. The trim rows with mismatch run 30 fixed-seed samples at each corner. doc/datasheet.rst gives every row at every corner.
+Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commit 286d098 (`.ci/run`, which runs `signoff run` on signoff/rxfe.toml, signoff/rxfe_core.toml and signoff/rxfe_rx.toml, all SIGNOFF PASS). The LNA core (rxfe_lna_core) is the extracted layout with its wiring capacitance, and the mixer, the LO buffer and the coils are schematics with estimated wire loads. Model rows compare the real-number model with those transistors, and logic rows come from the RTL in Icarus and the OpenROAD flow. Corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_cold (1.6 V, -40 C), and the stress row runs at 1.6 V at each of them. The trim rows with mismatch run 30 fixed-seed samples at each corner. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| conversion gain, LP, 644 MHz into 1 kΩ ∥ 0.3 pF | ≥ 14 dB | 24.93 dB | 19.88 dB | ss_hot |
-| conversion gain at 5742 and 5850 MHz, LP (own row) | ≥ 14 dB | 24.66 dB | 19.75 dB | ss_hot, 5850 MHz |
+| conversion gain, LP, 644 MHz into 1 kΩ ∥ 0.3 pF | ≥ 14 dB | 24.93 dB | 19.86 dB | ss_hot |
+| conversion gain at 5742 and 5850 MHz, LP (own row) | ≥ 14 dB | 24.66 dB | 19.72 dB | ss_hot, 5850 MHz |
 | LNA S11, 5.725 to 5.875 GHz, LP | ≤ -8 dB | -14.32 dB | -12.31 dB | ss_hot |
 | LNA S11, 5.725 to 5.875 GHz, HL | ≤ -8 dB | -20.33 dB | -14.55 dB | ff_cold |
 | LNA noise figure at 5.8 GHz, LP (290 K source) | ≤ 3.0 dB (2.2 dB stretch at tt) | 1.50 dB | 2.36 dB | ss_hot |
-| LNA IIP3, HL, tones at 5.750 and 5.850 GHz | ≥ -8 dBm (-3 dBm stretch) | 6.97 dBm | 3.11 dBm | ss_cold |
+| LNA IIP3, HL, tones at 5.750 and 5.850 GHz | ≥ -8 dBm (-3 dBm stretch) | 6.91 dBm | 3.08 dBm | ss_cold |
 | least mu from 0.1 to 20 GHz, LP | > 1 | 1.029 | 1.022 | ff_cold |
 | least mu from 0.1 to 20 GHz, HL | > 1 | 1.027 | 1.020 | ff_cold |
 | LNA current error after trim, LP | ≤ 6 % | 0.67 % | 1.01 % | ss_hot |
@@ -39,8 +39,8 @@ Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commi
 | settling within 2 % after the range pin changes, both edges (own row) | ≤ 600 ns | 267 ns | 526 ns | ss_hot, LP to HL |
 | total power, LP, tt and 1.5 V | ≤ 12 mW | 11.18 mW | | |
 | total power, HL, tt and 1.5 V | ≤ 25 mW | 21.66 mW | | |
-| model conversion gain against the chain, worst of codes 0, 6 and 15 in both ranges | ≤ 1.0 dB | 0.077 dB | 0.179 dB | ss_cold, LP code 0 |
-| model conversion gain, LP, at the trimmed code (own row) | ≥ 14 dB | 25.30 dB | 20.27 dB | ss_hot |
+| model conversion gain against the chain, worst of codes 0, 6 and 15 in both ranges | ≤ 1.0 dB | 0.020 dB | 0.180 dB | ss_cold, LP code 0 |
+| model conversion gain, LP, at the trimmed code (own row) | ≥ 14 dB | 25.29 dB | 20.24 dB | ss_hot |
 | control logic testbench around the model: failures / checks | 0 / ≥ 16 | 0 / 102 | | |
 | control logic outputs unknown after reset | 0 | 0 | | |
 | control logic after the OpenROAD flow: routing violations | 0 | 0 | | |
@@ -48,9 +48,28 @@ Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commi
 | hold slack, fast library (1.65 V, -40 C), 5 % derate | ≥ 0 ns | 0.099 ns | | |
 | LNA noise figure, LP, on the extracted core alone (rxfe_core) | ≤ 3.0 dB | 1.50 dB | 2.36 dB | ss_hot |
 
+The receiver's rows (signoff/rxfe_rx.toml, SIGNOFF PASS in the same run) judge rxfe_rx with the LNA core extracted and the divider, LO2 driver, I/Q mixer and the rest of rxfe_top as schematics. The receiver's gain is the voltage gain from the available source voltage to the differential baseband, the worse of I and Q, at -40 dBm with the RF 16.1 MHz above the channel.
+
+| Row | Limit | tt | Worst | Worst at |
+|---|---|---|---|---|
+| receiver gain, LP, to baseband | ≥ 24 dB | 32.66 dB | 27.89 dB | ss_hot |
+| I/Q gain error at baseband (own row) | ≤ 0.25 dB | 0.010 dB | 0.013 dB | ss_cold |
+| I/Q phase error at the switch gates, LO 5089 and 5222 MHz (own row) | ≤ 2 deg | 0.04 deg | 0.17 deg | ss_hot, 5222 MHz |
+| division, LO 5089 and 5222 MHz (own row) | exactly 8 | 8 | 8 | |
+| lowest LO input that divides by 8 (own row) | ≤ -14 dBm | ≤ -20 dBm | ≤ -20 dBm | every corner |
+| first IF swing a side at the switches, LP, -40 dBm (own row) | ≤ 0.25 V | 0.094 V | 0.154 V | ff_cold |
+| first IF swing a side at the switches, HL, -25 dBm pair (own row) | ≤ 0.25 V | 0.120 V | 0.155 V | ss_cold |
+| IF input with if2en low at 644 MHz, R (own row) | 900 to 1100 Ω | 990.5 Ω | 938.9 / 1066 Ω | ff_cold / ss_cold |
+| IF input with if2en low at 644 MHz, C (own row) | 0.25 to 0.35 pF | 0.300 pF | 0.281 / 0.319 pF | ff_cold / ss_hot |
+| LP conversion gain change with the divider on lop and lon (own row) | ≤ 0.2 dB | 0.070 dB | 0.117 dB | ss_hot |
+| baseband settling after if2en rises (own row) | ≤ 100 ns | 45 ns | 51 ns | ss_hot |
+| second IF current on vccif2, tt and 1.5 V (own row) | ≤ 2.2 mA | 1.81 mA | | |
+
+The receiver draws 13.92 mW at tt in LP with the RF and LO on, which the specification's power rows do not judge because they hold rxfe_top. The largest switch on-resistance over the HL swing is 98 Ω (ss_hot). When if2en rises the first IF falls by 2.7 to 4.1 dB, more than the plan's 0.74 dB, because the hold capacitors' steps at the LO2 harmonics meet the IF tank's capacitance (note mixer2-if-loading). The HL range now shunts the first IF, so its conversion gain at code 6 is 3.85 dB at tt and at most 7.24 dB (ss_cold), which keeps the first IF inside the switches' swing with the largest test input (note hl-if-swing).
+
 The largest test input is the two-tone pair at -25 dBm each (5750 and 5850 MHz) in LP, and in HL that pair and one tone at -9 dBm at 5796 MHz, each with the LO at -5 dBm. The vce bench applies every one of them at every corner. The range change is slew limited, because the error amplifier's first stage charges the 5 pF Miller capacitor, so the LNA current takes up to 526 ns to settle after the range pin changes.
 
-The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm and carries 2103 fF of extracted wiring capacitance in 480 capacitors. All four planted faults are caught: the shorted replica feed by itrim_hl, the open cascode collector via by LVS, a frame-length slip in rxfe_ctrl by ctrl_failures, and IF tank capacitors drawn 84 µm square by model_trimmed_gain. The CI run took 15 min 3 s on 8 cores, with 521 s for the rows of rxfe.toml and 337 s for its three faults. The stretch row that is missed is listed in `signoff/pending`, which CI prints.
+The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm and carries 2103 fF of extracted wiring capacitance in 480 capacitors. All four planted faults are caught: the shorted replica feed by itrim_hl, the open cascode collector via by LVS, a frame-length slip in rxfe_ctrl by ctrl_failures, and IF tank capacitors drawn 84 µm square by model_trimmed_gain. The CI run took 24 min 50 s on 8 cores: 782 s for rxfe.toml (437 s for its rows and 344 s for its three faults), 10 s for rxfe_core.toml and 660 s for rxfe_rx.toml, whose receiver transients rx_bb and if2en_step take up to 322 and 337 s a corner. The stretch row that is missed is listed in `signoff/pending`, which CI prints.
 
 The thinnest margins in that run are the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.52 V against 1.6 V at ff_cold, and 1.57 V at the ff_wcs_cold crossing), LP power (11.18 mW against 12 mW), the range-change settling at ss_hot (526 ns against 600 ns) and the hold slack of the control logic (0.099 ns).
 
@@ -76,7 +95,7 @@ Supply to LNA current at tt (`make supply-transfer`, commit 72f5cb8): 0.10 mA/V 
 
 Operating point at tt (`make operating-point`, commit 72f5cb8): Q1's emitter current is 2.93 mA in LP and 7.74 mA in HL. The LO buffer's tail splits 50.2% to Q6 when quiescent and swings from 0.2% to 99.6% over an LO period with -5 dBm available.
 
-Crossings (`make crossings`, every block's shortest bench at each crossing, extracted core). The gain, S11, NF, IIP3 and trim columns come from commit 72f5cb8, whose circuit differs from today's only in the 2 pF ground of o1b, and the four corners of the CI run give the same figures of those kinds as before that change. The VCE column comes from the vce bench with the largest test input of each range on commit 9ff83a5, and the phase margin, supply-step and range-change columns from `signoff sim benches/records.toml supply_step bias_loop range_step --corner C` on commit 098046c. Every row holds at every crossing.
+Crossings (`make crossings`, every block's shortest bench at each crossing, extracted core). The gain, S11, NF, IIP3 and trim columns come from commit 72f5cb8, whose circuit differs from today's only in the 2 pF ground of o1b, and the four corners of the CI run give the same figures of those kinds as before that change. The VCE column comes from the vce bench with the largest test input of each range on commit 9ff83a5, and the phase margin, supply-step and range-change columns from `signoff sim benches/records.toml supply_step bias_loop range_step --corner C` on commit 098046c. The crossings were not run again after the HL shunt across the first IF was added, which moves the HL IIP3 at tt from 6.97 to 6.91 dBm and leaves the LP figures within 0.03 dB. Every row holds at every crossing.
 
 | Crossing | Process, passives | Supply, temperature | Gain, worst edge | S11 LP / HL | NF | IIP3 HL | VCE max | PM | Step peak / settle | Range change | Trim error LP / HL |
 |---|---|---|---|---|---|---|---|---|---|---|---|
