@@ -9,7 +9,7 @@ CROSSINGS := ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_hot_high
 GDS := build/gds/rxfe_lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: deps test chain receiver density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot vce-limit clean
+.PHONY: deps test chain receiver density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot vce-limit mixer2-alone clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -122,6 +122,10 @@ gain-plot: deps layout
 	$(PYTHON) scripts/plot_gain.py build/records/gain-plot/spec/values.csv doc/gain_band_temp.png --run "make gain-plot"
 
 # wall time of each bench in the last signoff run of both configurations
+# the i/q mixer alone with ideal phases, its gain, i/q balance and switch resistance
+mixer2-alone:
+	$(SIGNOFF) sim $(RECORDS) mixer2_alone --corner tt --out build/records/mixer2-alone
+
 bench-times:
 	$(PYTHON) scripts/bench_times.py build/signoff/rxfe/spec
 	$(PYTHON) scripts/bench_times.py build/signoff/rxfe_core/spec

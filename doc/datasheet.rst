@@ -656,7 +656,7 @@ The model's compression lies up to 2.9 dB below the chain's in LP and up to 2.5 
 
 **Operating point** (``make operating-point``, tt). Q1's emitter current is 2.93 mA in LP and 7.74 mA in HL. The LO buffer's tail splits 50.2% to Q6 when quiescent and swings from 0.2% to 99.6% over an LO period.
 
-**Mixer noise figure, an estimate** (``make mixer-noise`` at tt, and the same bench at ss_cold and ss_hot). ngspice has no periodic noise analysis, so the mixer's noise is taken from .noise with the switching pair frozen at its balanced point (LO input at 0 V). The tail noise in the RF, image and third-harmonic bands reaches the IF with the coefficients of a hard-switched pair, noise at the switch bases is weighted by the pair's mean small-signal gain over one LO period, and the IF tank counts in full. The source is 50 Ω at the RF port. The double-sideband figure counts the source noise of the RF and image bands as input, and the single-sideband figure that of the RF band alone, so it lies about 3 dB higher.
+**Mixer noise figure, an estimate** (``make mixer-noise`` at tt, and the same bench at ss_cold and ss_hot; the HL rows on commit 6f76ea1 with the HL shunt across the IF, the LP rows from before it, where they read the same at tt). ngspice has no periodic noise analysis, so the mixer's noise is taken from .noise with the switching pair frozen at its balanced point (LO input at 0 V). The tail noise in the RF, image and third-harmonic bands reaches the IF with the coefficients of a hard-switched pair, noise at the switch bases is weighted by the pair's mean small-signal gain over one LO period, and the IF tank counts in full. The source is 50 Ω at the RF port. The double-sideband figure counts the source noise of the RF and image bands as input, and the single-sideband figure that of the RF band alone, so it lies about 3 dB higher.
 
 .. list-table::
    :header-rows: 1
@@ -673,30 +673,30 @@ The model's compression lies up to 2.9 dB below the chain's in LP and up to 2.5 
      - 10.47
      - 65%
    * - tt, HL
-     - 9.69
-     - 12.74
-     - 10.27
-     - 80%
+     - 9.82
+     - 12.87
+     - 1.36
+     - 78%
    * - ss_cold, LP
      - 5.79
      - 8.91
      - 11.86
      -
    * - ss_cold, HL
-     - 8.20
-     - 11.26
-     - 11.39
-     -
+     - 8.29
+     - 11.35
+     - 3.77
+     - 73%
    * - ss_hot, LP
      - 8.01
      - 11.14
      - 7.04
      - 68%
    * - ss_hot, HL
-     - 11.28
-     - 14.34
-     - 6.83
-     -
+     - 11.40
+     - 14.46
+     - 0.66
+     - 81%
 
 Plots
 -----

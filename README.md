@@ -71,11 +71,13 @@ The largest test input is the two-tone pair at -25 dBm each (5750 and 5850 MHz) 
 
 The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm and carries 2103 fF of extracted wiring capacitance in 480 capacitors. All four planted faults are caught: the shorted replica feed by itrim_hl, the open cascode collector via by LVS, a frame-length slip in rxfe_ctrl by ctrl_failures, and IF tank capacitors drawn 84 µm square by model_trimmed_gain. The CI run took 24 min 50 s on 8 cores: 782 s for rxfe.toml (437 s for its rows and 344 s for its three faults), 10 s for rxfe_core.toml and 660 s for rxfe_rx.toml, whose receiver transients rx_bb and if2en_step take up to 322 and 337 s a corner. The stretch row that is missed is listed in `signoff/pending`, which CI prints.
 
-The thinnest margins in that run are the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.52 V against 1.6 V at ff_cold, and 1.57 V at the ff_wcs_cold crossing), LP power (11.18 mW against 12 mW), the range-change settling at ss_hot (526 ns against 600 ns) and the hold slack of the control logic (0.099 ns).
+The thinnest margins in that run are the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.52 V against 1.6 V at ff_cold, and 1.57 V at the ff_wcs_cold crossing), LP power (11.18 mW against 12 mW), the range-change settling at ss_hot (526 ns against 600 ns) the hold slack of the control logic (0.099 ns), and in the receiver the IF input resistance with if2en low (938.9 Ω against 900 Ω at ff_cold). CI's 24 min 50 s leaves about 5 minutes of its 30-minute budget.
 
 ## Records
 
 These runs are outside CI and were made once on 2026-12-24 with the extracted core and the mixer and LO buffer as schematics. Each names its make target and commit. doc/datasheet.rst gives them in full.
+
+I/Q mixer alone at tt (`make mixer2-alone`, commit 6f76ea1, schematic, ideal 25 % phases at 644 MHz and a copy of the IF tank as the source): the baseband over the IF at the mixer's input is 0.838 for I and for Q, 0.0002 dB apart and 90.00 degrees in quadrature, and a switch measures at most 96.8 Ω from 0 to 0.5 V on its channel. The IF at the input is 0.267 of the tank's open-circuit voltage, and 0.439 with the phases held low in the run that note mixer2-if-loading names.
 
 Absolute maximum RF input (`make vce-limit`, one tone at 5796 MHz at 1.6 V with the LO on, tt and ff_cold on commit 50c7680 and the ff_wcs_cold crossing on commit 9ff83a5, the same circuit): the first HBT reaches 1.6 V at -13.7 dBm in LP (Q2 at ff_wcs_cold, -10.7 dBm at tt) and at +1.4 dBm in HL (Q1 at ff_cold, +2.3 dBm at tt).
 
@@ -85,7 +87,7 @@ Model compression at tt (`make model-compression`, commit e58ba65): -33.75 dBm i
 
 Production trim over 100 000 model samples at tt (`make model-trim` steps on commit e58ba65, the DAC's spread fitted to 30 mismatch samples of the trim bench): the worst error after trim is 2.14% in LP and 2.10% in HL, and the untrimmed error at code 6 reaches 22.9%.
 
-Mixer noise figure at tt, an estimate from .noise with the switching pair frozen (`make mixer-noise`, commit 721a44a): 6.87 dB DSB and 9.96 dB SSB in LP, 9.69 and 12.74 dB in HL, from a 50 Ω source at the RF port. Noise from the LO buffer entering at the switch bases leads it (note mixer-noise-lo-buffer).
+Mixer noise figure at tt, an estimate from .noise with the switching pair frozen (`make mixer-noise`, commit 721a44a for LP and 6f76ea1 for HL, after the HL shunt across the IF): 6.87 dB DSB and 9.96 dB SSB in LP, 9.82 and 12.87 dB in HL, from a 50 Ω source at the RF port. Noise from the LO buffer entering at the switch bases leads it (note mixer-noise-lo-buffer).
 
 Production trim over 300 fixed-seed samples at tt (`make trim-mc`, commit 72f5cb8): every sample converged. The worst error after trim is 1.89% in LP (sample 167) and 1.87% in HL (sample 108), the least span margin 4.1% (sample 239), and the untrimmed error at code 6 reaches 17.6% (sample 239), above 6% in 125 samples.
 
@@ -230,7 +232,7 @@ The decks that probe the core's inner nets (vce, lna_iip3, bias_loop) place the 
 | div_load | deck with post script | LP conversion gain of rxfe_top with the running divider on lop and lon and without it, and the difference |
 | if2en_step | deck with post script | the first IF before and after if2en rises at 40 ns, and the time for the baseband envelope to stay within 3 % of its final level |
 
-Longer records run outside CI from `benches/records.toml`, which adds the crossings as corners: `make compression`, `make crossings`, `make supply-transfer`, `make operating-point`, `make trim-mc`, `make temp-sweep`, `make mixer-noise` and `make vce-limit`. The model's records are `make model-compression` and `make model-trim`, and `make model-params` refreshes model/params_tt.txt, the typical corner's parameter file that ctrl_bench reads. `make gain-plot` draws doc/gain_band_temp.png, and `make bench-times` prints the wall time of each bench of the last sign-off run.
+Longer records run outside CI from `benches/records.toml`, which adds the crossings as corners: `make compression`, `make crossings`, `make supply-transfer`, `make operating-point`, `make trim-mc`, `make temp-sweep`, `make mixer-noise`, `make vce-limit` and `make mixer2-alone`. The model's records are `make model-compression` and `make model-trim`, and `make model-params` refreshes model/params_tt.txt, the typical corner's parameter file that ctrl_bench reads. `make gain-plot` draws doc/gain_band_temp.png, and `make bench-times` prints the wall time of each bench of the last sign-off run.
 
 ## Model
 
