@@ -614,11 +614,11 @@ These runs lie outside CI and were made once on 2026-12-24 with the extracted co
 
 **Production trim over 300 samples** (``make trim-mc``, transistors at tt). Every sample converged. The worst error after trim is 1.89% in LP and 1.87% in HL, the least span margin 4.1%, and the untrimmed error at code 6 reaches 17.6%, above 6% in 125 samples.
 
-**Production trim over 100 000 model samples** (the steps of ``make model-trim`` at tt, commit e58ba65). The spread of the trim DAC is fitted to the trim bench's sweeps of 30 mismatch samples as a gain (sigma 3.0% in LP, 2.7% in HL), an offset (0.096 and 0.21 mA) and a residual for each code (0.007 and 0.019 mA), and the model draws 100 000 samples with a fixed seed. The worst error after trim is 2.14% in LP and 2.10% in HL (mean 0.80 and 0.79%), no sample lies outside 6%, and the untrimmed error at code 6 reaches 22.9% in LP and 20.3% in HL.
+**Production trim over 100 000 model samples** (the steps of ``make model-trim`` at tt, commit e58ba65, not run again after the HL shunt, because the LNA current parameters it draws from are unchanged to 10 nA in the regenerated parameter file). The spread of the trim DAC is fitted to the trim bench's sweeps of 30 mismatch samples as a gain (sigma 3.0% in LP, 2.7% in HL), an offset (0.096 and 0.21 mA) and a residual for each code (0.007 and 0.019 mA), and the model draws 100 000 samples with a fixed seed. The worst error after trim is 2.14% in LP and 2.10% in HL (mean 0.80 and 0.79%), no sample lies outside 6%, and the untrimmed error at code 6 reaches 22.9% in LP and 20.3% in HL.
 
 **Held codes over temperature** (``make temp-sweep``, tt). The codes found at 27 °C and 1.5 V are 7 in both ranges, and from -40 to 85 °C the LNA current stays between 3.019 and 3.028 mA in LP and between 7.970 and 7.982 mA in HL, at most 0.93% from its target.
 
-**Compression and intercept** (``make compression`` on transistors, commit f5e9177, the same bench at codes 0 and 15 on commit 9ff83a5, and ``make model-compression`` on the model, commit e58ba65, all at tt). The LP sweep stops at -25 dBm and the HL sweep at -9 dBm, with 1 dB steps around each compression point.
+**Compression and intercept** (``make compression`` on transistors, LP on commit f5e9177 and at codes 0 and 15 on commit 9ff83a5, HL at codes 0, 6 and 15 on commit d70cd4b with the HL shunt across the IF, ``signoff sim benches/records.toml compression --corner tt --at rng=1 --at code=0,6,15``, and ``make model-compression`` on the model, commit d70cd4b, all at tt). The LP sweep stops at -25 dBm and the HL sweep at -9 dBm, with 1 dB steps around each compression point.
 
 .. list-table::
    :header-rows: 1
@@ -640,17 +640,17 @@ These runs lie outside CI and were made once on 2026-12-24 with the extracted co
      - -37.9
      - 24.9 dB
    * - chain, HL
-     - -19.2
      - -18.9
-     - -20.3
-     - 13.2 dB
+     - -18.3
+     - -17.2
+     - 3.85 dB
    * - model, HL
-     - -16.8
-     - -17.5
-     - -18.4
-     - 13.2 dB
+     - -22.8
+     - -16.9
+     - -10.7
+     - 3.86 dB
 
-The model's compression lies up to 2.9 dB below the chain's in LP and up to 2.5 dB above it in HL, where the switching pair clips the IF. Compression is no row of the model, and the transistor record is the one to use.
+The model's compression lies up to 2.9 dB below the chain's in LP. In HL, since the shunt across the IF keeps the switching pair from clipping, the model's intercept follows the code with a slope fitted from two levels of the mixer alone, and its compression moves from 3.9 dB below the chain's at code 0 to 6.5 dB above it at code 15. Compression is no row of the model, and the transistor record is the one to use.
 
 **Supply transfer** (``make supply-transfer``, tt). The vcclna current moves 0.10 mA/V in LP and 0.31 mA/V in HL at 1 kHz, 0.91 and 1.41 mA/V at 10 MHz, and 1.86 and 1.93 mA/V at 1 GHz.
 
@@ -827,7 +827,7 @@ Unmet and open
 Every row of the specification is met at every corner. The following stay unmet or open, and signoff/pending lists the first of them with the parts of the design that are not built yet.
 
 * The untrimmed error at the reset code is a stretch row and is missed with mismatch: 18.7% at ff_cold (sample 10) in the CI run and 17.6% over 300 samples at tt, against 6%. The code span still holds the untrimmed current with 2.7% margin in that sample, so the production trim reaches its target in every sample (worst error after trim 4.0% in the CI run, 1.89% over 300 samples). The kit draws one area factor with a sigma of 10% for each HBT instance, so the four replica instances against the ten of Q1 give an estimated sigma of 5.9% for the current ratio, and about 18% at three sigma, as the samples show.
-* The model's 1 dB compression lies up to 2.9 dB below the chain's in LP and up to 2.5 dB above it in HL, where the switching pair clips the IF. Only conversion gain is a row of the model, and the transistor record is the one to use for compression.
+* The model's 1 dB compression lies up to 2.9 dB below the chain's in LP, and in HL from 3.9 dB below it at code 0 to 6.5 dB above it at code 15, because the HL intercept's slope over the codes is fitted from the mixer alone. Only conversion gain is a row of the model, and the transistor record is the one to use for compression.
 * The mixer noise figure is an estimate with the switching pair frozen, and no row limits it. Noise from the LO buffer that reaches the switch bases at the IF leads it.
 * The second IF is a first cut on schematics. The I/Q phase error with 30 mismatch samples, the second IF in the real-number model and its drawn core are not built yet, and signoff/pending lists them. The lowest LO input that divides is the bottom of the bench's list (-20 dBm), not a search.
 * The running I/Q mixer lowers the first IF by 2.7 to 4.1 dB against the termination alone, which the receiver's 24 dB row absorbs (27.89 dB at ss_hot).

@@ -81,11 +81,11 @@ I/Q mixer alone at tt (`make mixer2-alone`, commit 6f76ea1, schematic, ideal 25 
 
 Absolute maximum RF input (`make vce-limit`, one tone at 5796 MHz at 1.6 V with the LO on, tt and ff_cold on commit 50c7680 and the ff_wcs_cold crossing on commit 9ff83a5, the same circuit): the first HBT reaches 1.6 V at -13.7 dBm in LP (Q2 at ff_wcs_cold, -10.7 dBm at tt) and at +1.4 dBm in HL (Q1 at ff_cold, +2.3 dBm at tt).
 
-Compression at tt (`make compression`, commit f5e9177): the input 1 dB compression point is -32.5 dBm in LP (24.9 dB small-signal conversion gain) and -18.9 dBm in HL (13.2 dB). The LP sweep stops at -25 dBm and the HL sweep at -9 dBm. The same bench at codes 0 and 15 (`signoff sim benches/records.toml compression --corner tt --at rng=0,1 --at code=0,15`, commit 9ff83a5) gives -29.7 and -35.0 dBm in LP and -19.2 and -20.3 dBm in HL.
+Compression at tt (`make compression`, LP on commit f5e9177, HL on commit d70cd4b with the HL shunt across the IF): the input 1 dB compression point is -32.5 dBm in LP (24.9 dB small-signal conversion gain) and -18.3 dBm in HL (3.85 dB). The LP sweep stops at -25 dBm and the HL sweep at -9 dBm. The same bench at codes 0 and 15 gives -29.7 and -35.0 dBm in LP (commit 9ff83a5) and -18.9 and -17.2 dBm in HL (`signoff sim benches/records.toml compression --corner tt --at rng=1 --at code=0,6,15`, commit d70cd4b). In HL the LNA and Q3, not the IF, now set the compression.
 
-Model compression at tt (`make model-compression`, commit e58ba65): -33.75 dBm in LP and -17.50 dBm in HL at code 6, 1.3 dB below and 1.4 dB above the chain's, where the switching pair clips the IF (note model-hl-compression). Over the codes the model's compression moves from -30.25 to -37.90 dBm in LP and from -16.75 to -18.40 dBm in HL.
+Model compression at tt (`make model-compression`, commit d70cd4b): -33.75 dBm in LP and -16.90 dBm in HL at code 6, 1.3 dB below and 1.4 dB above the chain's. Over the codes the model's compression moves from -30.25 to -37.90 dBm in LP and from -22.75 to -10.70 dBm in HL, so in HL it lies 3.9 dB below the chain's at code 0 and 6.5 dB above it at code 15. The HL intercept's slope over the codes is fitted from two levels of the mixer alone, which no longer clips in HL, and no row holds the model's compression.
 
-Production trim over 100 000 model samples at tt (`make model-trim` steps on commit e58ba65, the DAC's spread fitted to 30 mismatch samples of the trim bench): the worst error after trim is 2.14% in LP and 2.10% in HL, and the untrimmed error at code 6 reaches 22.9%.
+Production trim over 100 000 model samples at tt (`make model-trim` steps on commit e58ba65, whose LNA current parameters the file regenerated after the HL shunt keeps to 10 nA, the DAC's spread fitted to 30 mismatch samples of the trim bench): the worst error after trim is 2.14% in LP and 2.10% in HL, and the untrimmed error at code 6 reaches 22.9%.
 
 Mixer noise figure at tt, an estimate from .noise with the switching pair frozen (`make mixer-noise`, commit 721a44a for LP and 6f76ea1 for HL, after the HL shunt across the IF): 6.87 dB DSB and 9.96 dB SSB in LP, 9.82 and 12.87 dB in HL, from a 50 Ω source at the RF port. Noise from the LO buffer entering at the switch bases leads it (note mixer-noise-lo-buffer).
 
