@@ -203,3 +203,11 @@ def test_on_resistance_replica_is_the_mixer_switch():
 
     assert len(switches) == 1
     assert switch_sizes(deck, "xron") == list(switches.pop())
+
+
+def test_lo2_bench_loads_the_lo_buffer_with_the_first_mixer_switches():
+    mixer = (ROOT / "ip" / "rxfe_mixer.spice").read_text()
+    deck = (ROOT / "benches" / "lo2_short.sp").read_text()
+
+    for name in ("xclo4", "xclo5", "xrb4", "xrb5", "xq4", "xq5"):
+        assert switch_sizes(deck, name) == switch_sizes(mixer, name), name
