@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tones  # noqa: E402
 from vce import parse_wrdata  # noqa: E402
 
 # levels of benches/lo2_short.sp, nominal first
@@ -118,21 +119,6 @@ def iq_error(errors):
     return (errors["p0_p90"] + errors["p180_p270"]) / 2
 
 
-def average(time, values, start, end):
-    """Mean of a waveform over [start, end] by the trapezoid rule."""
-    total = 0.0
-    for index in range(1, len(time)):
-        left = max(time[index - 1], start)
-        right = min(time[index], end)
-        if right <= left:
-            continue
-        slope = (values[index] - values[index - 1]) / (time[index] - time[index - 1])
-        value_left = values[index - 1] + slope * (left - time[index - 1])
-        value_right = values[index - 1] + slope * (right - time[index - 1])
-        total += (value_left + value_right) / 2 * (right - left)
-    return total / (end - start)
-
-
 def worst(values):
     """Key and value of the largest magnitude."""
     key = max(values, key=lambda name: abs(values[name]))
@@ -160,15 +146,17 @@ def read(folder, level):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     divisions = {}
+    runs = {}
     for level in LEVELS:
         file_name, columns = read(folder, level)
+        runs[level] = file_name, columns
         threshold = half_supply(columns, file_name)
         ratio = division(columns["time"], column(columns, "losrc", file_name), column(columns, "p0", file_name), threshold)
         divisions[level] = ratio
         shown = "none" if ratio is None else f"{ratio:.4g}"
         print(f"division at {level} dBm: {shown}")
 
-    file_name, columns = read(folder, LEVELS[0])
+    file_name, columns = runs[LEVELS[0]]
     time = columns["time"]
     threshold = half_supply(columns, file_name)
     ratio = divisions[LEVELS[0]]
@@ -190,8 +178,8 @@ def main():
     print(f"phase worst at {pair}")
     print(f"iq_phase_error_deg = {abs(iq_error(errors)):.4g}")
 
-    total = -average(time, column(columns, "i(vif2)", file_name), start, end)
-    divider = average(time, column(columns, "i(vmdiv)", file_name), start, end)
+    total = -tones.mean(time, column(columns, "i(vif2)", file_name), start, end)
+    divider = tones.mean(time, column(columns, "i(vmdiv)", file_name), start, end)
     print(f"if2_current_ma = {total * 1e3:.4g}")
     print(f"div8_current_ma = {divider * 1e3:.4g}")
     print(f"lo2_current_ma = {(total - divider) * 1e3:.4g}")
