@@ -35,7 +35,7 @@ density: deps layout
 
 layout: deps $(GDS)
 
-$(GDS): layout/rxfe_lna_core.py layout/rule_margins.py ip/rxfe_lna_core.spice ip/rxfe_lna.spice ip/rxfe_bias.spice
+$(GDS): layout/rxfe_lna_core.py layout/kitdraw.py layout/rule_margins.py ip/rxfe_lna_core.spice ip/rxfe_lna.spice ip/rxfe_bias.spice
 	$(PYTHON) layout/rxfe_lna_core.py
 
 # latch-up tie distance and wide-line spaces of the drawn core

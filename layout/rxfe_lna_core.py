@@ -2,7 +2,6 @@
 import argparse
 import fnmatch
 import math
-import os
 import re
 import sys
 import time
@@ -10,12 +9,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-sys.path[:0] = [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
 
-import pya  # noqa: E402,F401  the kit's PCell library loads through pya
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from kitdraw import GRID, KLAYOUT, LAYERS, METALS, VIAS, VIA_RULES, box, label, pcell, pin_boxes, snap, via_array  # noqa: E402,F401
 import rule_margins  # noqa: E402
 
 TOP = "rxfe_lna_core"
@@ -61,21 +57,6 @@ TIE_SPAN = 28.0
 N_PLUS_HEIGHT = 10.0
 WELL_GAP = 3.0
 MIM_AREA = 5000.0  # um2 per plate, under the kit's 5625
-
-GRID = 0.005
-LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0),
-          "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal2.text": (10, 25),
-          "Metal3.text": (30, 25), "Metal4.text": (50, 25), "Metal5.text": (67, 25), "TopMetal1.text": (126, 25)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
-VIA_RULES = {"Via1": (0.19, 0.29, 0.05), "Via2": (0.19, 0.29, 0.05), "Via3": (0.19, 0.29, 0.05),
-             "Via4": (0.19, 0.29, 0.05), "TopVia1": (0.42, 0.42, 0.1)}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
 
 def microns(text):
     match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[munpf])?", text.strip().lower())
@@ -226,28 +207,6 @@ class Part:
         self.left, self.right, self.bottom, self.top = self.left + dx, self.right + dx, self.bottom + dy, self.top + dy
 
 
-def via_array(via, rect, limit=10):
-    size, space, enclosure = VIA_RULES[via]
-    x1, y1, x2, y2 = rect
-    counts = [max(0, min(limit, math.floor((length - 2 * enclosure + space) / (size + space) + 1e-6)))
-              for length in (x2 - x1, y2 - y1)]
-    if not all(counts):
-        raise ValueError(f"no {via} fits in {rect}")
-    pitch = size + space
-    start = [(a + b) / 2 - (count * pitch - space) / 2 for a, b, count in ((x1, x2, counts[0]), (y1, y2, counts[1]))]
-    return [(start[0] + i * pitch, start[1] + j * pitch, start[0] + i * pitch + size, start[1] + j * pitch + size)
-            for i in range(counts[0]) for j in range(counts[1])]
-
-
-def pin_boxes(layout, index, layer):
-    found, shapes = [], layout.cell(index).begin_shapes_rec(layout.layer(*layer))
-    while not shapes.at_end():
-        if not shapes.shape().is_text():
-            found.append(shapes.shape().bbox().transformed(shapes.trans()).to_dtype(layout.dbu))
-        shapes.next()
-    return found
-
-
 class Drawer:
     def __init__(self, layout, heavy):
         self.layout, self.heavy = layout, heavy
@@ -256,10 +215,7 @@ class Drawer:
         return HEAVY_TAP if net in self.heavy else TAP
 
     def pcell(self, name, params):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise ValueError(f"the kit has no PCell {name}")
-        return cell.cell_index()
+        return pcell(self.layout, name, params)
 
     def npn(self, name, nets, nx, dummy=False):
         part = Part(name, "npn", n_plus=True)
@@ -854,8 +810,7 @@ def route(cell, layout, placed, ports, heavy):
             shapes.extend((layer, rect, None) for layer, rect in part.shapes)
             wires.extend(part.wires)
             for layer, x, y, text in part.labels:
-                label = db.DText(text, db.DTrans(db.DVector(snap(x), snap(y))))
-                cell.shapes(layout.layer(*LAYERS[layer + ".text"])).insert(label)
+                label(layout, cell, layer, x, y, text)
                 labelled.add(text)
     for taps, tracks in channels:
         for net, (y1, y2) in tracks.items():
@@ -881,8 +836,7 @@ def route(cell, layout, placed, ports, heavy):
             if net in ports or net in named or not net.startswith(NAMED):
                 continue
             named.add(net)
-            text = db.DText(net.replace(".", "_"), db.DTrans(db.DVector(snap(taps[net][0].x), snap((y1 + y2) / 2))))
-            cell.shapes(layout.layer(*LAYERS["Metal4.text"])).insert(text)
+            label(layout, cell, "Metal4", taps[net][0].x, (y1 + y2) / 2, net.replace(".", "_"))
 
     # port labels on their trunks
     for port in ports:
@@ -892,16 +846,11 @@ def route(cell, layout, placed, ports, heavy):
             raise ValueError(f"port {port} connects to no device")
         x1, x2 = trunks[port]
         a, b = channels[where[port][0]][1][port]
-        text = db.DText(port, db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((a + b) / 2))))
-        cell.shapes(layout.layer(*LAYERS["Metal3.text"])).insert(text)
+        label(layout, cell, "Metal3", (x1 + x2) / 2, (a + b) / 2, port)
 
     check_routing(shapes + wires)
-    for layer, (x1, y1, x2, y2), _ in shapes:
-        if layer in VIA_RULES:
-            # a cut keeps its exact size, which snapping both edges of an off-grid one would change
-            x1, y1 = snap(x1), snap(y1)
-            x2, y2 = x1 + VIA_RULES[layer][0], y1 + VIA_RULES[layer][0]
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*map(snap, (x1, y1, x2, y2))))
+    for layer, rect, _ in shapes:
+        box(layout, cell, layer, rect)
     return rows, trunks
 
 
