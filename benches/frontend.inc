@@ -1,8 +1,7 @@
 * rxfe_top less its core, wired with the deck's node names
 * A deck that includes this places xcore itself, because signoff maps the inner nets of a
 * drawn cell to its extracted netlist only behind an instance written in the deck.
-xmixer vcc 0 lna_out lop lon ifp ifn ifc vb range rxfe_mixer
-xlobuf vcc 0 loin lop lon vblo rxfe_lobuf
+xmixcore vcc 0 lna_out loin lop lon ifp ifn ifc vb vblo range rxfe_mixer_core
 xlg lgin base rxfe_coil l=1.35n f0=5.8g
 xls emit 0 rxfe_coil l=0.22n f0=5.8g
 xlload vcclna lna_out rxfe_coil l=0.7n f0=5.8g

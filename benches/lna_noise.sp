@@ -2,6 +2,7 @@ lna_noise lna noise figure at 5.8 GHz in the low-power range, referred to a 290 
 .include ../ip/rxfe_coil.spice
 .include ../ip/rxfe_mixer.spice
 .include ../ip/rxfe_lobuf.spice
+.include ../ip/rxfe_mixer_core.spice
 .include ../ip/rxfe_top.spice
 .include harness.inc
 .param vdd=1.5 rng=0 code=6

@@ -89,7 +89,7 @@ def environment():
         if not path.is_file():
             fail(f"file not found: {path}")
     text = netlist.read_text().lower()
-    for cell in ("rxfe_lna_core", "rxfe_mixer", "rxfe_lobuf"):
+    for cell in ("rxfe_lna_core", "rxfe_mixer_core"):
         if f".subckt {cell}" not in text:
             fail(f"{netlist} holds no {cell}")
     vdd = mp.number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
@@ -314,8 +314,7 @@ def mixer(folder, header, netlist, vdd, name, code, level, point, thevenin):
         f"vrange range 0 {RANGE_PIN[name] * vdd:g}",
         f"vbias vb 0 {point['vb']:.6g}",
         f"vbiaslo vblo 0 {point['vblo']:.6g}",
-        "xmixer vcc 0 lna_out lop lon ifp ifn ifc vb range rxfe_mixer",
-        "xlobuf vcc 0 loin lop lon vblo rxfe_lobuf",
+        "xmixcore vcc 0 lna_out loin lop lon ifp ifn ifc vb vblo range rxfe_mixer_core",
         "xlifp ifp ifc rxfe_coil l=15n f0=644meg",
         "xlifn ifn ifc rxfe_coil l=15n f0=644meg",
         "rload ifp ifn 1k",

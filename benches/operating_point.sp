@@ -17,16 +17,16 @@ foreach r 0 1
   op
   let iq1 = @r.xls.rloss[i]*1e3
   let ilna = -i(vlna)*1e3
-  let iq6 = @q.xlobuf.xq6.qnpn13g2[ic]*1e3
-  let iq7 = @q.xlobuf.xq7.qnpn13g2[ic]*1e3
+  let iq6 = @q.xmixcore.xlobuf.xq6.qnpn13g2[ic]*1e3
+  let iq7 = @q.xmixcore.xlobuf.xq7.qnpn13g2[ic]*1e3
   let share = iq6/(iq6+iq7)
   echo "range $r quiescent: q1 emitter $&iq1 mA, vcclna $&ilna mA, lo tail q6 $&iq6 mA, q7 $&iq7 mA, q6 share $&share"
   echo "q1_ma_range$r = $&iq1"
   echo "lo_tail_q6_share_range$r = $&share"
-  save @q.xlobuf.xq6.qnpn13g2[ic] @q.xlobuf.xq7.qnpn13g2[ic]
+  save @q.xmixcore.xlobuf.xq6.qnpn13g2[ic] @q.xmixcore.xlobuf.xq7.qnpn13g2[ic]
   tran 2p 6n 4n 2p
-  let tail6 = @q.xlobuf.xq6.qnpn13g2[ic]
-  let tail7 = @q.xlobuf.xq7.qnpn13g2[ic]
+  let tail6 = @q.xmixcore.xlobuf.xq6.qnpn13g2[ic]
+  let tail7 = @q.xmixcore.xlobuf.xq7.qnpn13g2[ic]
   let live = tail6/(tail6+tail7)
   meas tran share_min min live
   meas tran share_max max live

@@ -48,11 +48,11 @@ foreach index 0 1 2
   let q2 = v(lna_out)-v(xcore.xlna.c1)
 
   * mixer and lo buffer
-  let q3 = v(xmixer.tail)
-  let q4 = v(ifp)-v(xmixer.tail)
-  let q5 = v(ifn)-v(xmixer.tail)
-  let q6 = v(lon)-v(xlobuf.emit)
-  let q7 = v(lop)-v(xlobuf.emit)
+  let q3 = v(xmixcore.xmixer.tail)
+  let q4 = v(ifp)-v(xmixcore.xmixer.tail)
+  let q5 = v(ifn)-v(xmixcore.xmixer.tail)
+  let q6 = v(lon)-v(xmixcore.xlobuf.emit)
+  let q7 = v(lop)-v(xmixcore.xlobuf.emit)
 
   * bias cell
   let qr1 = v(iref)-v(xcore.xbias.er1)

@@ -1,8 +1,7 @@
 * rxfe_top
 .subckt rxfe_top vcclna vcc gnd rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon
 xcore vcclna vcc gnd rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vb vblo bp rxfe_lna_core
-xmixer vcc gnd lna_out lop lon ifp ifn ifc vb range rxfe_mixer
-xlobuf vcc gnd loin lop lon vblo rxfe_lobuf
+xmixcore vcc gnd lna_out loin lop lon ifp ifn ifc vb vblo range rxfe_mixer_core
 
 * coils
 xlg lgin base rxfe_coil l=1.35n f0=5.8g
