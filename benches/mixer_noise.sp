@@ -17,11 +17,12 @@ mixer_noise mixer noise figure estimate from .noise with the switch pair frozen 
 * which keeps its own load coil. 50 ohm lies near the real part of the LNA's output impedance
 * in LP, which the deck prints.
 xcore vcclna vcc 0 rfin lgin base emit lna_out iref range trim3 trim2 trim1 trim0 vb vb vblo bp rxfe_lna_core
-xmixer vcc 0 rf lop lon ifp ifn ifc vb range rxfe_mixer
+xmixer vcc 0 rf rfsh lop lon ifp ifn ifc vb range rxfe_mixer
 xlobuf vcc 0 loin lop lon vblo rxfe_lobuf
 xlg lgin base rxfe_coil l=1.35n f0=5.8g
 xls emit 0 rxfe_coil l=0.22n f0=5.8g
 xlload vcclna lna_out rxfe_coil l=0.7n f0=5.8g
+xlrf rfsh 0 rxfe_coil l=10n f0=5.8g
 xlifp ifp ifc rxfe_coil l=15n f0=644meg
 xlifn ifn ifc rxfe_coil l=15n f0=644meg
 rrfin rfin 0 50

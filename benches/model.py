@@ -104,11 +104,23 @@ def failures(output):
             if FAILURE.search(line) and not (stepped and SINGULAR_WARNING.match(line.strip()))]
 
 
+MIXER_COILS = ("xlrf", "xlifp", "xlifn")
+
+
 def coils():
     """The lna's coils as rxfe_top places them, and the parameters of its load coil."""
     cards = search.coil_lines(TOP.read_text())
     load = next(card for card in cards if card.split()[0].lower() == "xlload")
     return cards, " ".join(load.split()[4:])
+
+
+def mixer_coils():
+    """The mixer's shunt coil and if coils as rxfe_top places them, with gnd written 0."""
+    cards = [line.split("$")[0].split() for line in TOP.read_text().splitlines()]
+    found = [card for card in cards if card and card[0].lower() in MIXER_COILS]
+    if sorted(card[0].lower() for card in found) != sorted(MIXER_COILS):
+        fail(f"{TOP} does not place the coils {', '.join(MIXER_COILS)} once each")
+    return [" ".join("0" if word == "gnd" else word for word in card) for card in found]
 
 
 def select(name, code):
@@ -314,9 +326,8 @@ def mixer(folder, header, netlist, vdd, name, code, level, point, thevenin):
         f"vrange range 0 {RANGE_PIN[name] * vdd:g}",
         f"vbias vb 0 {point['vb']:.6g}",
         f"vbiaslo vblo 0 {point['vblo']:.6g}",
-        "xmixcore vcc 0 lna_out loin lop lon ifp ifn ifc vb vblo range rxfe_mixer_core",
-        "xlifp ifp ifc rxfe_coil l=15n f0=644meg",
-        "xlifn ifn ifc rxfe_coil l=15n f0=644meg",
+        "xmixcore vcc 0 lna_out rfsh loin lop lon ifp ifn ifc vb vblo range rxfe_mixer_core",
+        *mixer_coils(),
         "rload ifp ifn 1k",
         "cload ifp ifn 0.3p",
         *norton_source(thevenin["z_out"], thevenin["y_coil"], level),

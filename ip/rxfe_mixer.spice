@@ -1,8 +1,12 @@
 * rxfe_mixer
-.subckt rxfe_mixer vcc gnd rf lop lon ifp ifn ifc vb range
+.subckt rxfe_mixer vcc gnd rf rfsh lop lon ifp ifn ifc vb range
 
 * rf coupling and base feed
-xcrf rf q3b cap_cmim w=32e-6 l=32e-6 $ 1.5 pf, small beside the input of q3 at 5.8 ghz
+* lna_out carries the supply ripple of vcclna through the load coil. The two coupling caps and
+* the shunt coil at rfsh (in rxfe_top) form a high-pass whose middle node the coil holds at
+* ground below a few hundred MHz, so the ripple does not reach q3's base.
+xcrf rf rfsh cap_cmim w=52e-6 l=52e-6 $ 4 pf, with xcrf2 as large in series, the lna load keeps its tuning
+xcrf2 rfsh q3b cap_cmim w=52e-6 l=52e-6 $ 4 pf
 xrf3 vb q3b gnd rppd w=1e-6 l=51e-6 $ 13.3 kohm, r_f scaled by 40/24 so the feed drop matches q1
 
 * gm device, six legs

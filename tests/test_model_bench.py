@@ -119,3 +119,22 @@ def test_compare_prints_every_range_and_code_once():
 def test_compare_needs_every_point():
     with pytest.raises(ValueError):
         model.compare({("lp", 0): 22.3}, {("lp", 0): 22.3, ("hl", 0): 11.7})
+
+
+def test_mixer_coils_come_from_the_top_level(tmp_path, monkeypatch):
+    top = tmp_path / "top.spice"
+    top.write_text("xlrf rfsh gnd rxfe_coil l=10n f0=5.8g $ shunt\nxlifp ifp ifc rxfe_coil l=15n f0=644meg\n"
+                   "xlifn ifn ifc rxfe_coil l=15n f0=644meg\nxlload vcclna lna_out rxfe_coil l=0.7n f0=5.8g\n")
+    monkeypatch.setattr(model, "TOP", top)
+
+    assert model.mixer_coils() == ["xlrf rfsh 0 rxfe_coil l=10n f0=5.8g", "xlifp ifp ifc rxfe_coil l=15n f0=644meg",
+                                   "xlifn ifn ifc rxfe_coil l=15n f0=644meg"]
+
+
+def test_a_missing_mixer_coil_fails(tmp_path, monkeypatch):
+    top = tmp_path / "top.spice"
+    top.write_text("xlifp ifp ifc rxfe_coil l=15n f0=644meg\nxlifn ifn ifc rxfe_coil l=15n f0=644meg\n")
+    monkeypatch.setattr(model, "TOP", top)
+
+    with pytest.raises(RuntimeError, match="xlrf"):
+        model.mixer_coils()
