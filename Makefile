@@ -9,7 +9,7 @@ CROSSINGS := ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_hot_high
 GDS := build/gds/rxfe_lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: deps test chain receiver density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot vce-limit mixer2-alone clean
+.PHONY: deps test chain receiver density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot vce-limit mixer2-alone ripple-1mhz clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -105,6 +105,12 @@ model-trim: layout
 # control logic through the stock OpenROAD flow, into build/ctrl_flow
 flow:
 	bash benches/ctrl_flow.sh
+
+# if sidebands from supply ripple at 1 MHz on vcclna and 2 MHz on vcc, both ranges at typical
+ripple-1mhz: layout
+	for range in 0 1; do \
+		$(SIGNOFF) sim $(RECORDS) supply_ripple --corner tt --at nlna=644 --at rng=$$range --out build/records/ripple-1mhz-$$range || exit 1; \
+	done
 
 # mixer noise figure estimate from .noise with the switch pair frozen, both ranges at typical
 mixer-noise: layout
