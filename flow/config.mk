@@ -32,7 +32,9 @@ export FASTROUTE_TCL = $(CTRL_FLOW_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-export HOLD_SLACK_MARGIN = 0.1
+# Hold repair stops once every path reaches this margin, so it sets the fast corner's
+# worst hold slack. The delay cells it adds take about a sixth of the core.
+export HOLD_SLACK_MARGIN = 0.3
 export TNS_END_PERCENT = 100
 
 # fill goes in after detailed routing, where decap cells are not clean on this kit
