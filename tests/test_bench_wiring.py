@@ -30,7 +30,8 @@ def deck_front_end(deck, loop_break=False):
     return elements(core + "\n" + (ROOT / "benches" / "frontend.inc").read_text())
 
 
-@pytest.mark.parametrize("deck,loop_break", [("vce.sp", False), ("lna_iip3.sp", False), ("bias_loop.sp", True)])
+@pytest.mark.parametrize("deck,loop_break", [("vce.sp", False), ("lna_iip3.sp", False), ("bias_loop.sp", True),
+                                               ("lo_drive.sp", False)])
 def test_deck_wires_the_front_end_as_rxfe_top(deck, loop_break):
     assert deck_front_end(deck, loop_break) == elements(top_body())
 
