@@ -2,7 +2,7 @@ chain_lp conversion gain of the whole front end at the 644 MHz bin
 .include ../ip/rxfe_coil.spice
 .include ../ip/rxfe_top.spice
 .include harness.inc
-.param vdd=1.5 rng=0 code=6
+.param vdd=1.5 rng=0 code=6 lo=0.35566
 
 * the if tank and the switch bases settle within about 15 periods
 .param fif=644meg first=16 last=24
@@ -12,7 +12,7 @@ xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon r
 * rf at -40 dBm and lo at -5 dBm available from 50 ohm
 vrf rfsrc 0 dc 0 sin(0 6.3246m 5796meg)
 rrf rfsrc rfin 50
-vlo losrc 0 dc 0 sin(0 0.35566 5152meg)
+vlo losrc 0 dc 0 sin(0 {lo} 5152meg)
 rlo losrc loin 50
 
 .tran 2p 37.5n 0 2p
