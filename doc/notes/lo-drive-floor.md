@@ -1,6 +1,6 @@
 # LO amplitude floor at the switch bases
 
-The conversion gain hardly follows the LO drive, so a weak or lopsided LO route in the drawn mixer core would still pass the gain rows. The lo_drive testbench therefore reads the LO at the two switch bases (v(xmixcore.xmixer.b4) and v(xmixcore.xmixer.b5)) in LP with -5 dBm of LO at 5152 MHz and the RF at -40 dBm at 5796 MHz, as chain_lp drives it. Each base is read by a single-bin DFT at the LO over IF periods 8 to 12 (12.4 to 18.6 ns), which hold exactly 32 LO and 36 RF periods, so the RF leaves the LO bin. The amplitudes are within 0.3 % of their value at 24 IF periods by then.
+The conversion gain hardly follows the LO drive, so a weak or lopsided LO route in the drawn mixer core would still pass the gain rows. The lo_drive testbench therefore reads the LO at the two switch bases (v(xmixcore.xmixer.b4) and v(xmixcore.xmixer.b5)) in LP with -5 dBm of LO at 5152 MHz and the RF at -40 dBm at 5796 MHz, as chain_lp drives it. Each base is read by a single-bin DFT at the LO over IF periods 8 to 12 (12.4 to 18.6 ns), which hold exactly 32 LO and 36 RF periods, so the RF leaves the LO bin. At tt the amplitudes are then within 0.1 % of their value at 24 IF periods, and at ff_cold, the slowest to settle, they still drift by about 0.1 % an IF period as the bias settles.
 
 The floor comes from chain_lp with the LO lowered in steps, each level read once by chain_lp and once by lo_drive. The smaller base amplitude is taken at each level, and the loss is against the gain at -5 dBm.
 
