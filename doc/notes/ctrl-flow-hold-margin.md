@@ -11,4 +11,4 @@ HOLD_SLACK_MARGIN is now 0.3 ns. The repair inserts 36 sg13g2_dlygate4sd3_1 cell
 | routing violations | 0 | 0 |
 | core utilization | 45 % | 62 % |
 
-Both runs are `signoff sim signoff/rxfe.toml ctrl_flow` on commit a3dc05b, the second with the margin changed in flow/config.mk. They time the routed netlist with its extracted parasitics, one library at a time.
+Both runs are `signoff sim signoff/rxfe.toml ctrl_flow` on commit a3dc05b, the second with the margin changed in flow/config.mk, and commit 822fbc1 gave the second run's figures again. They time the routed netlist with its extracted parasitics, one library at a time.
