@@ -67,7 +67,7 @@ def test_missing_node_prints_no_figure(tmp_path):
 
 
 @pytest.mark.parametrize("edits", [
-    [(".tran 2p 133.6n 0 2p\n", "")],
+    [(".tran 2p {last/fif} 0 2p\n", "")],
     [(".include ", ".include missing/")],
 ], ids=["analysis", "include"])
 def test_garbled_deck_prints_no_figure(tmp_path, edits):
