@@ -17,10 +17,5 @@ xrtail emit gnd gnd rppd w=8e-6 l=5.4e-6 $ 190 ohm, 1.4 ma idle with vblo at 1.1
 xrl6 vcc lon gnd rppd w=4e-6 l=3e-6 $ 210 ohm
 xrl7 vcc lop gnd rppd w=4e-6 l=6.2e-6 $ 420 ohm
 
-* wiring estimates
-cw_in in gnd 5f
-cw_emit emit gnd 5f
-cw_lop lop gnd 10f
-cw_lon lon gnd 10f
 
 .ends rxfe_lobuf

@@ -61,12 +61,5 @@ xcifc ifc gnd cap_cmim w=40e-6 l=40e-6 $ 2.4 pF, common-mode return
 xcifp ifp vcc cap_cmim w=48e-6 l=48e-6 $ 3.5 pf, tunes 15 nh and the load to 644 mhz
 xcifn ifn vcc cap_cmim w=48e-6 l=48e-6 $ same as xcifp
 
-* wiring estimates
-cw_q3b q3b gnd 5f
-cw_tail tail gnd 10f
-cw_b4 b4 gnd 5f
-cw_b5 b5 gnd 5f
-cw_ifp ifp gnd 10f
-cw_ifn ifn gnd 10f
 
 .ends rxfe_mixer

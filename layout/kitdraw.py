@@ -75,3 +75,12 @@ def box(layout, cell, layer, rect):
         x1, y1 = snap(x1), snap(y1)
         x2, y2 = x1 + VIA_RULES[layer][0], y1 + VIA_RULES[layer][0]
     cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*map(snap, (x1, y1, x2, y2))))
+
+
+def via_stack(bottom, top, rect):
+    """the metals from bottom to top over rect and the cuts between them, as (layer, rect)"""
+    metals = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    shapes = [(metal, rect) for metal in metals]
+    for metal in metals[:-1]:
+        shapes += [(VIAS[metal], cut) for cut in via_array(VIAS[metal], rect)]
+    return shapes
