@@ -403,14 +403,22 @@ def if_common(f):
 
 
 def rf_input(f):
-    """rf coupling cap below the legs with rf on its top plate, and the base feed from vb"""
-    pads = cap(f, 32, 32, -16.0, -56.0, ("rf", "q3b"), None, ("N", 16.0))
-    f.label("TopMetal1", 0.0, -40.0, "rf")
-    p = pads["bottom"]
+    """the two coupling caps below the left legs, rf on the lower one's top plate and rfsh between them,
+    and the base feed from vb"""
+    upper = cap(f, 52, 52, -60.0, -80.0, ("rfsh", "q3b"), ("S", 26.0), ("N", 45.5))
+    f.label("TopMetal1", -34.0, -54.0, "rfsh")
+    p = upper["bottom"]
     f.rect("Metal3", (p[0], p[1], p[2], Q3B_STRAP[1]), "q3b")
     via(f, "Metal3", "Metal4", (p[0], Q3B_STRAP[0], p[2], Q3B_STRAP[1]), "q3b")
     f.label("Metal4", -20.0, sum(Q3B_STRAP) / 2, "q3b")
-    ends = resistor(f, "rppd", 1, 51, -2.0, -22.4, ("q3b", "vb"), rotation=1)
+
+    # the lower cap's bottom plate reaches up to the island of the upper one's top plate
+    cap(f, 52, 52, -60.0, -137.0, ("rf", "rfsh"))
+    f.label("TopMetal1", -34.0, -111.0, "rf")
+    t = upper["top"]
+    f.rect("Metal5", (t[0], -85.0 + 0.6, t[2], t[3]), "rfsh")
+
+    ends = resistor(f, "rppd", 1, 51, -16.4, -22.4, ("q3b", "vb"), rotation=1)
     f.rect("Metal3", (ends[0][0], ends[0][1], p[2], ends[0][3]), "q3b")
     f.label("Metal3", (ends[1][0] + ends[1][2]) / 2, (ends[1][1] + ends[1][3]) / 2, "vb")
 
