@@ -7,6 +7,8 @@ RECORDS := benches/records.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 CROSSINGS := ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_hot_high
 GDS := build/gds/rxfe_lna_core.gds
+MIXGDS := build/gds/rxfe_mixer_core.gds
+MIXCORE := signoff/rxfe_mixer_core.toml
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: deps test chain receiver density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot vce-limit mixer2-alone clean
@@ -33,18 +35,23 @@ density: deps layout
 		$(SIGNOFF) sim $(CONFIG) lna_iip3 --corner $$corner || exit 1; \
 	done
 
-layout: deps $(GDS)
+layout: deps $(GDS) $(MIXGDS)
 
 $(GDS): layout/rxfe_lna_core.py layout/kitdraw.py layout/rule_margins.py ip/rxfe_lna_core.spice ip/rxfe_lna.spice ip/rxfe_bias.spice
 	$(PYTHON) layout/rxfe_lna_core.py
 
-# latch-up tie distance and wide-line spaces of the drawn core
+$(MIXGDS): layout/rxfe_mixer_core.py layout/kitdraw.py layout/rule_margins.py ip/rxfe_mixer_core.spice ip/rxfe_mixer.spice ip/rxfe_lobuf.spice
+	$(PYTHON) layout/rxfe_mixer_core.py
+
+# latch-up tie distance and wide-line spaces of the drawn cores
 rules: layout
 	$(PYTHON) layout/rule_margins.py $(GDS)
+	$(PYTHON) layout/rule_margins.py $(MIXGDS)
 
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE)
+	$(SIGNOFF) run $(MIXCORE)
 	$(SIGNOFF) run $(RX)
 
 pending:

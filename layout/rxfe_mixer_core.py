@@ -488,7 +488,7 @@ def write_png(gds, path, bbox):
     view.load_layer_props(str(KLAYOUT / "tech" / "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 700, max(200, round(700 * bbox.height() / bbox.width())))
+    view.save_image(str(path), 500, max(200, round(500 * bbox.height() / bbox.width())))
 
 
 def main():
