@@ -10,6 +10,8 @@ vlo losrc 0 dc 0 sin(0 0.35566 5152meg)
 rlo losrc loin 50
 
 * q1's emitter current flows through ls, whose series loss is at the deck level
+* The lo buffer pair is read by its name in the extracted mixer core, which signoff does not
+* map from the schematic path as it maps the probes of nets.
 .control
 foreach r 0 1
   alterparam rng=$r
@@ -17,16 +19,16 @@ foreach r 0 1
   op
   let iq1 = @r.xls.rloss[i]*1e3
   let ilna = -i(vlna)*1e3
-  let iq6 = @q.xmixcore.xlobuf.xq6.qnpn13g2[ic]*1e3
-  let iq7 = @q.xmixcore.xlobuf.xq7.qnpn13g2[ic]*1e3
+  let iq6 = @q.xmixcore.xlobuf_xq6.qnpn13g2[ic]*1e3
+  let iq7 = @q.xmixcore.xlobuf_xq7.qnpn13g2[ic]*1e3
   let share = iq6/(iq6+iq7)
   echo "range $r quiescent: q1 emitter $&iq1 mA, vcclna $&ilna mA, lo tail q6 $&iq6 mA, q7 $&iq7 mA, q6 share $&share"
   echo "q1_ma_range$r = $&iq1"
   echo "lo_tail_q6_share_range$r = $&share"
-  save @q.xmixcore.xlobuf.xq6.qnpn13g2[ic] @q.xmixcore.xlobuf.xq7.qnpn13g2[ic]
+  save @q.xmixcore.xlobuf_xq6.qnpn13g2[ic] @q.xmixcore.xlobuf_xq7.qnpn13g2[ic]
   tran 2p 6n 4n 2p
-  let tail6 = @q.xmixcore.xlobuf.xq6.qnpn13g2[ic]
-  let tail7 = @q.xmixcore.xlobuf.xq7.qnpn13g2[ic]
+  let tail6 = @q.xmixcore.xlobuf_xq6.qnpn13g2[ic]
+  let tail7 = @q.xmixcore.xlobuf_xq7.qnpn13g2[ic]
   let live = tail6/(tail6+tail7)
   meas tran share_min min live
   meas tran share_max max live
