@@ -75,3 +75,24 @@ def box(layout, cell, layer, rect):
         x1, y1 = snap(x1), snap(y1)
         x2, y2 = x1 + VIA_RULES[layer][0], y1 + VIA_RULES[layer][0]
     cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*map(snap, (x1, y1, x2, y2))))
+
+
+# typical sheet resistance in ohm/sq, from the kit's libs.tech/parasitics/itf/sg13g2_typ.itf
+SHEET_OHMS = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088, "TopMetal1": 0.018}
+
+
+def strap_resistance(widths, taps, feed):
+    """a straight strap of the metals in widths (um), joined along its length, fed at x = feed, with an equal current
+    drawn at every tap x (um): ohm from the feed to the farthest tap, the largest drop per ampere fed, and the
+    effective series ohm, which is the mean drop per ampere"""
+    if not taps:
+        raise ValueError("a strap needs at least one tap")
+    per_um = 1.0 / sum(width / SHEET_OHMS[metal] for metal, width in widths.items())
+    drops = []
+    for side in ([x - feed for x in taps if x >= feed], [feed - x for x in taps if x < feed]):
+        reach, drop = 0.0, 0.0
+        for k, distance in enumerate(sorted(side)):
+            drop += per_um * (distance - reach) * (len(side) - k) / len(taps)
+            reach = distance
+            drops.append(drop)
+    return per_um * max(abs(x - feed) for x in taps), max(drops), sum(drops) / len(drops)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import fnmatch
+import json
 import math
 import re
 import sys
@@ -11,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 import klayout.db as db  # noqa: E402
-from kitdraw import GRID, KLAYOUT, LAYERS, METALS, VIAS, VIA_RULES, box, label, pcell, pin_boxes, snap, via_array  # noqa: E402,F401
+from kitdraw import (GRID, KLAYOUT, LAYERS, METALS, VIAS, VIA_RULES, box, label, pcell, pin_boxes, snap,  # noqa: E402,F401
+                     strap_resistance, via_array)
 import rule_margins  # noqa: E402
 
 TOP = "rxfe_lna_core"
@@ -470,9 +472,12 @@ def line_up(drawer, parts, count, gap=GAP):
 
 
 # rf block: q1 and its replica units in one row, the cascode above, the input network to the west
-EMIT_STRAP = (-0.9, 2.9)  # Metal4 over the q1 emitters at the feed, narrowing with the current it carries
-EMIT_LEAST = 1.8
-BASE_STRAP = (-3.3, -2.9)  # Metal5, which has the least edge capacitance, below the q1 row
+EMIT_STRAP = (-0.9, 2.9)  # Metal4, Metal5 and TopMetal1 over the q1 emitters, fed at the centre
+EMIT_METALS = ("Metal4", "Metal5", "TopMetal1")
+BASE_STRAP = (-4.7, -2.7)  # Metal5 and TopMetal1 below the q1 row, fed at the centre
+BASE_METALS = ("Metal5", "TopMetal1")
+TOP_ENCLOSURE = 0.42  # TopMetal1 around TopVia1, TV1.d
+STRAP_CURRENT = 8e-3  # q1 in hl
 SHIELD = (-8.6, -7.6)  # Metal4, ground between the base strap and the bias channel
 C1_STRAP = (3.6, 5.6)  # Metal4 between the q1 and q2 rows
 Q2_EMITTER = 10.5
@@ -528,6 +533,18 @@ def rf_block(drawer, devices, count):
         block.wire("Metal3", x - 0.2, SHIELD[0], x + 0.2, y + 0.2, "gnd")
         via("Metal3", "Metal4", x - 0.2, SHIELD[0], x + 0.2, SHIELD[1], "gnd")
         return tie
+
+    def strap(metals, x1, y1, x2, y2, net):
+        """stacked metals joined by via arrays over their whole length"""
+        for metal in metals:
+            block.wire(metal, x1, y1, x2, y2, net)
+        for lower, upper in zip(metals, metals[1:]):
+            inset = TOP_ENCLOSURE - VIA_RULES["TopVia1"][2] if upper == "TopMetal1" else 0.0
+            cuts = via_array(VIAS[lower], (x1 + inset, y1 + inset, x2 - inset, y2 - inset), limit=1000)
+            # a long array is moved onto the grid as a whole, because cuts snapped one by one can close up
+            dx, dy = snap(cuts[0][0]) - cuts[0][0], snap(cuts[0][1]) - cuts[0][1]
+            for x1c, y1c, x2c, y2c in cuts:
+                block.add(VIAS[lower], x1c + dx, y1c + dy, x2c + dx, y2c + dy)
 
     def island(x, y, net, down_to):
         """top plate reached through TopVia1 on a Metal5 island, then down to another metal"""
@@ -674,20 +691,23 @@ def rf_block(drawer, devices, count):
     block.instances.append((drawer.pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}),
                             db.Trans(db.Vector(round(snap(cex) / 0.001), round(-1.5 / 0.001)))))
     block.wire("Metal5", cex - 0.6, -2.1, cex + w + 0.6, -1.5 + l + 0.6, "emit")
-    emitters = [t.x for part in q1 for t in part.taps if t.net == "emit"]
-    edges = [cex + w - 1.0] + sorted(emitters)
-    for k in range(len(emitters)):
-        width = snap(max(EMIT_LEAST, (EMIT_STRAP[1] - EMIT_STRAP[0]) * (len(emitters) - k) / len(emitters)))
-        block.wire("Metal4", edges[k] - (1.0 if k else 0.0), EMIT_STRAP[0], edges[k + 1] + 1.0, EMIT_STRAP[0] + width,
-                   "emit")
-    via("Metal4", "Metal5", cex + w - 1.0, EMIT_STRAP[0], cex + w + 0.6, EMIT_STRAP[1], "emit")
-    block.labels.append(("Metal4", cex + w + 1.2, 0.0, "emit"))
+    emitters = sorted(t.x for part in q1 for t in part.taps if t.net == "emit")
+    strap(EMIT_METALS[:2], cex + w - 1.0, EMIT_STRAP[0], emitters[-1] + 1.0, EMIT_STRAP[1], "emit")
+    strap(EMIT_METALS[1:], emitters[0] - 1.0, EMIT_STRAP[0], emitters[-1] + 1.0, EMIT_STRAP[1], "emit")
+    emit_feed = snap((emitters[0] + emitters[-1]) / 2)
+    block.labels.append(("TopMetal1", emit_feed, sum(EMIT_STRAP) / 2, "emit"))
     base_island = cex + w - 1.2
     block.wire("TopMetal1", base_island - 1.0, -4.4, base_island + 1.0, -0.3, "base")
     island(base_island, -3.4, "base", "Metal5")
-    bases = [t.x for part in q1 for t in part.taps if t.net == "base"]
-    block.wire("Metal5", base_island - 0.7, BASE_STRAP[0], max(bases) + 0.2, BASE_STRAP[1], "base")
-    block.labels.append(("Metal5", base_island + 1.5, sum(BASE_STRAP) / 2, "base"))
+    bases = sorted(t.x for part in q1 for t in part.taps if t.net == "base")
+    strap(BASE_METALS, base_island + 0.7, BASE_STRAP[0], bases[-1] + 1.0, BASE_STRAP[1], "base")
+    base_feed = snap((bases[0] + bases[-1]) / 2)
+    block.labels.append(("TopMetal1", base_feed, sum(BASE_STRAP) / 2, "base"))
+    block.straps = {
+        "emit": {"metals": EMIT_METALS, "width": EMIT_STRAP[1] - EMIT_STRAP[0], "start": emitters[0] - 1.0,
+                 "end": emitters[-1] + 1.0, "feed": emit_feed, "taps": emitters},
+        "base": {"metals": BASE_METALS, "width": BASE_STRAP[1] - BASE_STRAP[0], "start": base_island - 1.0,
+                 "end": bases[-1] + 1.0, "feed": base_feed, "taps": bases}}
 
     # base feed under cex, from the base strap to an exit for vb
     part = single("xlna.xrf")
@@ -907,6 +927,19 @@ def heavy_nets(devices):
     return heavy
 
 
+def strap_figures(straps):
+    """each strap's resistance from its drawn size and the kit's sheet resistance"""
+    figures = {}
+    for net, strap in straps.items():
+        to_farthest, drop, effective = strap_resistance({metal: strap["width"] for metal in strap["metals"]},
+                                                        strap["taps"], strap["feed"])
+        figures[net] = {"metals": list(strap["metals"]), "width_um": round(strap["width"], 3),
+                        "length_um": round(strap["end"] - strap["start"], 3), "to_farthest_ohm": to_farthest,
+                        "farthest_drop_ohm": drop, "effective_ohm": effective,
+                        "drop_mv_at_8ma": drop * STRAP_CURRENT * 1e3}
+    return figures
+
+
 def write_png(gds, path, box):
     import klayout.lay as lay
     view = lay.LayoutView()
@@ -938,15 +971,22 @@ def main():
     placed = place(drawer, assign_rows(devices))
     rows, trunks = route(cell, layout, placed, ports, heavy)
     check_wide_spaces(layout, cell)
+    straps = strap_figures(next(part.straps for sequence in placed for part in sequence if part.kind == "block"))
 
     args.gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.gds))
+    args.gds.with_suffix(".straps.json").write_text(json.dumps(straps, indent=1) + "\n")
     if str(args.png) != "none":
         args.png.parent.mkdir(parents=True, exist_ok=True)
         write_png(args.gds, args.png, cell.dbbox())
     box = cell.dbbox()
     print(f"{TOP}: {len(devices)} devices in {len(rows)} rows, {len(trunks)} trunks, "
           f"{box.width():.1f} x {box.height():.1f} um, {time.time() - start:.1f} s")
+    for net, strap in straps.items():
+        metals = ", ".join(strap["metals"][:-1]) + " and " + strap["metals"][-1]
+        print(f"{net} strap: {metals}, {strap['width_um']:g} x {strap['length_um']:.1f} um fed at its centre, "
+              f"{strap['to_farthest_ohm']:.3f} ohm to the farthest tap, {strap['effective_ohm']:.3f} ohm effective"
+              + (f", {strap['drop_mv_at_8ma']:.3f} mV at 8 mA" if net == "emit" else ""))
     print(f"wrote {args.gds}" + ("" if str(args.png) == "none" else f" and {args.png}"))
 
 
