@@ -472,10 +472,9 @@ def line_up(drawer, parts, count, gap=GAP):
 
 
 # rf block: q1 and its replica units in one row, the cascode above, the input network to the west
-EMIT_STRAP = (-0.9, 2.9)  # Metal4, Metal5 and TopMetal1 over the q1 emitters, fed at the centre
-EMIT_METALS = ("Metal4", "Metal5", "TopMetal1")
+EMIT_STRAP = (-0.9, 2.9)  # Metal4 and Metal5 over the q1 emitters, fed at the centre
+EMIT_TOP = (0.5, 2.9)  # TopMetal1 on its upper part, which keeps it away from the base strap
 BASE_STRAP = (-4.7, -2.7)  # Metal5 and TopMetal1 below the q1 row, fed at the centre
-BASE_METALS = ("Metal5", "TopMetal1")
 TOP_ENCLOSURE = 0.42  # TopMetal1 around TopVia1, TV1.d
 STRAP_CURRENT = 8e-3  # q1 in hl
 SHIELD = (-8.6, -7.6)  # Metal4, ground between the base strap and the bias channel
@@ -692,21 +691,22 @@ def rf_block(drawer, devices, count):
                             db.Trans(db.Vector(round(snap(cex) / 0.001), round(-1.5 / 0.001)))))
     block.wire("Metal5", cex - 0.6, -2.1, cex + w + 0.6, -1.5 + l + 0.6, "emit")
     emitters = sorted(t.x for part in q1 for t in part.taps if t.net == "emit")
-    strap(EMIT_METALS[:2], cex + w - 1.0, EMIT_STRAP[0], emitters[-1] + 1.0, EMIT_STRAP[1], "emit")
-    strap(EMIT_METALS[1:], emitters[0] - 1.0, EMIT_STRAP[0], emitters[-1] + 1.0, EMIT_STRAP[1], "emit")
+    strap(("Metal4", "Metal5"), cex + w - 1.0, EMIT_STRAP[0], emitters[-1] + 1.0, EMIT_STRAP[1], "emit")
+    strap(("Metal5", "TopMetal1"), emitters[0] - 1.0, EMIT_TOP[0], emitters[-1] + 1.0, EMIT_TOP[1], "emit")
     emit_feed = snap((emitters[0] + emitters[-1]) / 2)
     block.labels.append(("TopMetal1", emit_feed, sum(EMIT_STRAP) / 2, "emit"))
     base_island = cex + w - 1.2
     block.wire("TopMetal1", base_island - 1.0, -4.4, base_island + 1.0, -0.3, "base")
     island(base_island, -3.4, "base", "Metal5")
     bases = sorted(t.x for part in q1 for t in part.taps if t.net == "base")
-    strap(BASE_METALS, base_island + 0.7, BASE_STRAP[0], bases[-1] + 1.0, BASE_STRAP[1], "base")
+    strap(("Metal5", "TopMetal1"), base_island + 0.7, BASE_STRAP[0], bases[-1] + 1.0, BASE_STRAP[1], "base")
     base_feed = snap((bases[0] + bases[-1]) / 2)
     block.labels.append(("TopMetal1", base_feed, sum(BASE_STRAP) / 2, "base"))
+    wide, top, base_wide = EMIT_STRAP[1] - EMIT_STRAP[0], EMIT_TOP[1] - EMIT_TOP[0], BASE_STRAP[1] - BASE_STRAP[0]
     block.straps = {
-        "emit": {"metals": EMIT_METALS, "width": EMIT_STRAP[1] - EMIT_STRAP[0], "start": emitters[0] - 1.0,
+        "emit": {"widths": {"Metal4": wide, "Metal5": wide, "TopMetal1": top}, "start": emitters[0] - 1.0,
                  "end": emitters[-1] + 1.0, "feed": emit_feed, "taps": emitters},
-        "base": {"metals": BASE_METALS, "width": BASE_STRAP[1] - BASE_STRAP[0], "start": base_island - 1.0,
+        "base": {"widths": {"Metal5": base_wide, "TopMetal1": base_wide}, "start": base_island - 1.0,
                  "end": bases[-1] + 1.0, "feed": base_feed, "taps": bases}}
 
     # base feed under cex, from the base strap to an exit for vb
@@ -931,12 +931,11 @@ def strap_figures(straps):
     """each strap's resistance from its drawn size and the kit's sheet resistance"""
     figures = {}
     for net, strap in straps.items():
-        to_farthest, drop, effective = strap_resistance({metal: strap["width"] for metal in strap["metals"]},
-                                                        strap["taps"], strap["feed"])
-        figures[net] = {"metals": list(strap["metals"]), "width_um": round(strap["width"], 3),
+        to_farthest, drop, effective = strap_resistance(strap["widths"], strap["taps"], strap["feed"])
+        figures[net] = {"widths_um": {metal: round(width, 3) for metal, width in strap["widths"].items()},
                         "length_um": round(strap["end"] - strap["start"], 3), "to_farthest_ohm": to_farthest,
-                        "farthest_drop_ohm": drop, "effective_ohm": effective,
-                        "drop_mv_at_8ma": drop * STRAP_CURRENT * 1e3}
+                        "farthest_drop_ohm": drop, "effective_ohm": effective}
+    figures["emit"]["drop_mv_at_8ma"] = figures["emit"]["farthest_drop_ohm"] * STRAP_CURRENT * 1e3
     return figures
 
 
@@ -983,8 +982,8 @@ def main():
     print(f"{TOP}: {len(devices)} devices in {len(rows)} rows, {len(trunks)} trunks, "
           f"{box.width():.1f} x {box.height():.1f} um, {time.time() - start:.1f} s")
     for net, strap in straps.items():
-        metals = ", ".join(strap["metals"][:-1]) + " and " + strap["metals"][-1]
-        print(f"{net} strap: {metals}, {strap['width_um']:g} x {strap['length_um']:.1f} um fed at its centre, "
+        metals = [f"{metal} {width:g}" for metal, width in strap["widths_um"].items()]
+        print(f"{net} strap: {', '.join(metals[:-1])} and {metals[-1]} um wide, {strap['length_um']:.1f} um long, "
               f"{strap['to_farthest_ohm']:.3f} ohm to the farthest tap, {strap['effective_ohm']:.3f} ohm effective"
               + (f", {strap['drop_mv_at_8ma']:.3f} mV at 8 mA" if net == "emit" else ""))
     print(f"wrote {args.gds}" + ("" if str(args.png) == "none" else f" and {args.png}"))
