@@ -9,7 +9,7 @@ CROSSINGS := ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_hot_high
 GDS := build/gds/rxfe_lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: deps test chain receiver density layout rules signoff pending trim-mc temp-sweep compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot vce-limit mixer2-alone clean
+.PHONY: deps test chain receiver density layout rules signoff pending trim-mc temp-sweep strap-trim strap-noise compression crossings supply-transfer operating-point model-params model-compression model-trim flow bench-times mixer-noise gain-plot vce-limit mixer2-alone clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -56,6 +56,23 @@ pending:
 trim-mc: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300 --out build/records/trim-mc
 	$(PYTHON) scripts/trim_search.py worst build/records/trim-mc/spec/values.csv signoff/rxfe.limits.toml
+
+# the extracted core with both straps' resistance in series, trimmed at typical and its lp noise figure at ss_hot;
+# STRAP_ARGS="--emit 6.4 --base 36" puts in other values, and JOBS limits the cores of each run
+STRAPS := build/records/straps
+define strap_netlist
+	$(SIGNOFF) extract $(CORE) rxfe_lna_core
+	$(PYTHON) scripts/strap_netlist.py build/extracted/rxfe_lna_core.spice $(GDS:.gds=.straps.json) $(STRAPS)/rxfe_lna_core.spice \
+		--config $(STRAPS)/rxfe.toml $(CONFIG) --config $(STRAPS)/rxfe_core.toml $(CORE) $(STRAP_ARGS)
+endef
+
+strap-trim: layout
+	$(strap_netlist)
+	$(SIGNOFF) sim $(STRAPS)/rxfe.toml trim --corner tt $(if $(JOBS),-j $(JOBS)) --out build/records/strap-trim
+
+strap-noise: layout
+	$(strap_netlist)
+	$(SIGNOFF) sim $(STRAPS)/rxfe_core.toml lna_noise --corner ss_hot $(if $(JOBS),-j $(JOBS)) --out build/records/strap-noise
 
 # vcclna current from -40 to 85 C with the codes found at 27 C and 1.5 V
 temp-sweep: layout
