@@ -694,7 +694,7 @@ def rf_block(drawer, devices, count):
     strap(("Metal4", "Metal5"), cex + w - 1.0, EMIT_STRAP[0], emitters[-1] + 1.0, EMIT_STRAP[1], "emit")
     strap(("Metal5", "TopMetal1"), emitters[0] - 1.0, EMIT_TOP[0], emitters[-1] + 1.0, EMIT_TOP[1], "emit")
     emit_feed = snap((emitters[0] + emitters[-1]) / 2)
-    block.labels.append(("TopMetal1", emit_feed, sum(EMIT_STRAP) / 2, "emit"))
+    block.labels.append(("TopMetal1", emit_feed, sum(EMIT_TOP) / 2, "emit"))
     base_island = cex + w - 1.2
     block.wire("TopMetal1", base_island - 1.0, -4.4, base_island + 1.0, -0.3, "base")
     island(base_island, -3.4, "base", "Metal5")
