@@ -7,7 +7,7 @@ band conversion gain of the whole front end at both edges of the band in the low
 * The if slides with the lo, and rf and lo stay nine and eight times the if, so the
 * window holds whole periods of every tone.
 * signoff sets fif to each edge (638 and 650 MHz)
-.param fif=644meg frf={9*fif} flo={8*fif} first=16 last=24
+.param fif=644meg frf={9*fif} flo={8*fif} first=32 last=40
 
 xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top
 
@@ -19,5 +19,5 @@ rlo losrc loin 50
 
 .include meas/if_bin.inc
 
-.tran 2p 38n 0 2p
+.tran 2p 63n 0 2p
 .end

@@ -5,8 +5,9 @@ core_chain conversion gain of the whole front end at the 644 MHz bin, with the d
 .include harness.inc
 .param vdd=1.5 rng=0 code=6
 
-* the if tank and the switch bases settle within about 15 periods
-.param fif=644meg first=16 last=24
+* The if settles from the start of the lo with the 4 pF at q3's base over its 13 kohm feed,
+* to within a few percent by period 32 at ss_cold.
+.param fif=644meg first=32 last=40
 
 xdut vcclna vcc 0 rfin loin ifp ifn iref range trim3 trim2 trim1 trim0 lop lon rxfe_top
 
@@ -27,6 +28,6 @@ rrf rfsrc rfin 50
 vlo losrc 0 dc 0 sin(0 0.35566 5152meg)
 rlo losrc loin 50
 
-.tran 2p 37.5n 0 2p
+.tran 2p 62.5n 0 2p
 .include meas/if_bin.inc
 .end

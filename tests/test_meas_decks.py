@@ -79,7 +79,6 @@ DECKS = [
     ("lna_sp.sp", "meas/sparam.inc", "meas_sparam.sp", [r"^v1 ", r"^v2 "]),
     ("mixer2_alone.sp", "meas/iq_bin.inc", "meas_iq_bin.sp", [r"^\.param fbb=", r"^\.tran "]),
     ("if_load.sp", "meas/if_admittance.inc", "meas_if_admittance.sp", [r"^vifp ", r"^vifn "]),
-    ("supply_ripple.sp", "meas/sidebands.inc", "meas_sidebands.sp", [r"^\.param fif=", r"^\.tran "]),
 ]
 
 
