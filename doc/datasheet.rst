@@ -3,7 +3,7 @@ nisrxfrontend datasheet
 
 nisrxfrontend is the receiver front end of a 5.8 GHz ISM sensor radio on IHP SG13G2. An inductively degenerated cascode LNA drives a single-balanced bipolar mixer whose LC load is tuned to a 644 MHz IF. A differential-pair LO buffer drives the switching pair from a single-ended 5152 MHz LO, and a bias cell holds an HBT replica of the LNA's input device at a current set by a reference current, a 4-bit production trim code and a range pin. The low-power range (LP) runs the LNA at 3.0 mA for gain and noise, and the high-linearity range (HL) at 8.0 mA with less LNA gain for a higher intercept. The control logic rxfe_ctrl holds one trim code for each range and loads it through a serial port.
 
-The LNA with the bias cell (rxfe_lna_core) is drawn and extracted. The mixer, the LO buffer and the coils are schematics with estimated wire loads. A real-number SystemVerilog model (model/rxfe_model.sv) carries the conversion gain, the supply current, the LNA intercept and the noise figure for each range and trim code.
+The LNA with the bias cell (rxfe_lna_core) and the mixer with the LO buffer (rxfe_mixer_core) are drawn and extracted, and the coils are lumped models. A real-number SystemVerilog model (model/rxfe_model.sv) carries the conversion gain, the supply current, the LNA intercept and the noise figure for each range and trim code.
 
 Pins
 ----
@@ -698,6 +698,57 @@ The model's compression lies up to 2.9 dB below the chain's in LP. In HL, since 
      - 0.66
      - 81%
 
+Layout
+------
+
+Both cores are drawn from the kit's PCells by scripts of their own (``make layout``), pass the kit's DRC and match their schematics in LVS, and every configuration simulates them extracted with their wiring capacitance. The coils are lumped models outside the cores. The GDS files are built in CI and never committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 14 19 19
+
+   * - Cell
+     - Contents
+     - Size (µm)
+     - Wiring capacitance
+     - Rule margins
+   * - rxfe_lna_core
+     - LNA and bias cell, placed in rows by layout/rxfe_lna_core.py from its netlists
+     - 548 x 375
+     - 2150 fF in 480 capacitors
+     - LU.b reach 10.08 µm (20 µm), wide-line spaces 0.60 µm on Metal3 to Metal5 (0.24 µm)
+   * - rxfe_mixer_core
+     - mixer and LO buffer, drawn by coordinates by layout/rxfe_mixer_core.py and mirrored about the switching pair
+     - 203.2 x 280.2
+     - 540.5 fF in 209 capacitors
+     - LU.b reach 5.40 µm (20 µm), wide-line spaces 0.30 µm on Metal1 and Metal2, 0.42 to 0.60 µm on Metal3 to Metal5
+
+The rule margins come from ``layout/rule_margins.py`` on the GDS files of the release commit, and the wiring capacitance from signoff's extraction. The mixer core labels every port and the inner nets that benches probe (xmixer_tail, xmixer_b4, xmixer_b5, xmixer_q3b, xlobuf_emit), so the extracted netlist keeps those names. Its LO lines from the buffer's collectors to the switch bases have equal length, and tests/test_mixer_core_layout.py holds the mirrored groups.
+
+Q1's emitter strap and base strap in the LNA core are fed at their centre. A capacitance-only extraction cannot see their resistance, so the layout script prints it from the drawn widths and the kit's typical sheet resistance (0.088 Ω/sq on Metal2 to Metal5 and 0.018 Ω/sq on TopMetal1, from the kit's sg13g2_typ.itf), and two records add it to the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 14 14 16
+
+   * - Strap
+     - Drawn
+     - Feed to farthest tap
+     - Effective
+     - Drop at 8 mA
+   * - emitter
+     - Metal4 and Metal5 3.8 µm wide, TopMetal1 2.4 µm wide over the Q1 units, 146.3 µm long
+     - 0.328 Ω
+     - 0.061 Ω
+     - 0.715 mV
+   * - base
+     - Metal5 and TopMetal1 2 µm wide, 163.5 µm long
+     - 0.539 Ω
+     - 0.100 Ω
+     -
+
+With the effective resistances in series (``make strap-trim`` and ``make strap-noise``, commit d018ece, extracted core), Q1's current at code 6 falls 0.30% in LP (2.9253 to 2.9165 mA) and 0.40% in HL (7.7197 to 7.6889 mA) at tt, the trim keeps codes 7 and 7 with errors of 0.37% and 0.77%, and 30 mismatch samples give at most 1.91% (LP) and 1.82% (HL) with a span margin of 7.54%. The LP noise figure at ss_hot is 2.440 dB with the resistance and 2.428 dB without it, and 2.493 dB with each strap's whole feed-to-farthest resistance in series. The wider straps add about 13 fF between base and emitter, which raised the noise figure at ss_hot from 2.355 dB with the former straps to 2.43 dB with capacitance alone. The former straps, fed from one end, had 6.39 Ω and 35.5 Ω, and the same method gave a 9.0% (LP) and 11.8% (HL) fall of Q1's current and 3.207 dB at ss_hot.
+
 Plots
 -----
 
@@ -715,6 +766,11 @@ Plots
    :width: 60%
 
    Layout of rxfe_lna_core (``make layout``).
+
+.. figure:: layout_mixer_core.png
+   :width: 40%
+
+   Layout of rxfe_mixer_core (``make layout``).
 
 Bench run times
 ---------------

@@ -4,9 +4,10 @@
 * rf coupling and base feed
 * lna_out carries the supply ripple of vcclna through the load coil. The two coupling caps and
 * the shunt coil at rfsh (in rxfe_top) form a high-pass whose middle node the coil holds at
-* ground below a few hundred MHz, so the ripple does not reach q3's base.
-xcrf rf rfsh cap_cmim w=52e-6 l=52e-6 $ 4 pf, with xcrf2 as large in series, the lna load keeps its tuning
-xcrf2 rfsh q3b cap_cmim w=52e-6 l=52e-6 $ 4 pf
+* ground below a few hundred MHz, so the ripple does not reach q3's base. A supply edge charges
+* xcrf through the coil, which is why it is not larger.
+xcrf rf rfsh cap_cmim w=31.6e-6 l=31.6e-6 $ 1.5 pf, 2 pf took the supply-step peak past 25 % at ss_cold
+xcrf2 rfsh q3b cap_cmim w=52e-6 l=52e-6 $ 4 pf, large beside q3's input so the rf reaches the base
 xrf3 vb q3b gnd rppd w=1e-6 l=51e-6 $ 13.3 kohm, r_f scaled by 40/24 so the feed drop matches q1
 
 * gm device, six legs

@@ -413,7 +413,7 @@ def rf_input(f):
     f.label("Metal4", -20.0, sum(Q3B_STRAP) / 2, "q3b")
 
     # the lower cap's bottom plate reaches up to the island of the upper one's top plate
-    cap(f, 52, 52, -60.0, -137.0, ("rf", "rfsh"))
+    cap(f, 31.6, 31.6, -60.0, -116.6, ("rf", "rfsh"))
     f.label("TopMetal1", -34.0, -111.0, "rf")
     t = upper["top"]
     f.rect("Metal5", (t[0], -85.0 + 0.6, t[2], t[3]), "rfsh")

@@ -5,11 +5,11 @@ nisrxfrontend is the 5.8 GHz ISM receiver front end of an industrial wireless se
 The receiver rxfe_rx continues to baseband as a sliding-IF receiver. The first LO is 8/9 of the RF, and a divide-by-8 of the first LO gives the second LO in quadrature, so the wanted channel lands at zero frequency. A passive NMOS I/Q mixer, driven by four 25 % phases, converts the first IF to the I and Q baseband. With if2en low the second IF is off and ifp and ifn serve as the first-IF outputs into the specification's 1 kΩ ∥ 0.3 pF, which the second mixer's termination presents.
 
 ```
- rfin ─ Cb ─ Lg ─┬─ Q1 ─ Q2 ─┬─ lna_out ─ Q3 ─ Q4/Q5 ─┬─ ifp/ifn ─ Cc ─ 2 x 500 Ω to vcm2 ─ rxfe_mixer2 ─ bbip/bbin, bbqp/bbqn
-                 Cex  │  Ls   Lload                   ▲     Lif ∥ Cif                               ▲
-                      │   (coils outside the core)    │ lop/lon ─ rxfe_div8 ─ i, q ─ rxfe_lo2 ─ p0, p90, p180, p270
+ rfin ─ Cb ─ Lg ─┬─ Q1 ─ Q2 ─┬─ lna_out ─ C ─┬─ C ─ Q3 ─ Q4/Q5 ─┬─ ifp/ifn ─ Cc ─ 2 x 500 Ω to vcm2 ─ rxfe_mixer2 ─ bbip/bbin, bbqp/bbqn
+                 Cex  │  Ls   Lload         Lrf (rfsh)          ▲     Lif ∥ Cif                               ▲
+                      │   (coils outside the cores)             │ lop/lon ─ rxfe_div8 ─ i, q ─ rxfe_lo2 ─ p0, p90, p180, p270
    iref, range, trim[3:0] ─ rxfe_bias ─────┴─ vb, vblo ─ rxfe_lobuf ─ loin
-   └──────── rxfe_lna_core ────────┘        └──────────── rxfe_top ────────────┘   second IF on vccif2, if2en
+   └──────── rxfe_lna_core ────────┘   └──────────── rxfe_mixer_core ─────────┘   second IF on vccif2, if2en
 ```
 
 ## Results
@@ -124,17 +124,18 @@ make test     # installs the Python packages of requirements.txt and runs the te
 
 ## Blocks
 
-Every block is a hand-written SPICE subcircuit built from npn13G2, rsil, rppd and cap_cmim, with sg13_lv MOS as switches. Coils are a lumped model (Q = 10 at the design frequency and 27 C, 3900 ppm/K on the series resistance) outside the core.
+Every block is a hand-written SPICE subcircuit built from npn13G2, rsil, rppd and cap_cmim, with sg13_lv MOS as switches. Coils are a lumped model (Q = 10 at the design frequency and 27 C, 3900 ppm/K on the series resistance) outside the drawn cores.
 
 | Block | File | Contents |
 |---|---|---|
 | LNA | ip/rxfe_lna.spice | 9.6 pF DC block, Q1 (ten npn13G2 of Nx = 4), cascode Q2 with its base decoupled near vcc, 8 kΩ base feed, Cex with 380 fF switched in for HL, 180 Ω load de-Q with a PMOS-switched 12 Ω HL branch |
 | Bias cell | ip/rxfe_bias.spice | reference mirror, 4-bit trim array, replica of Q1 with its 80 kΩ N x R_F feed and the rsil copy of the Ls loss, two-stage NPN error amplifier, LO buffer bias |
 | LNA core | ip/rxfe_lna_core.spice | rxfe_lna and rxfe_bias, the drawn cell (layout/rxfe_lna_core.py) |
-| Mixer | ip/rxfe_mixer.spice | RF coupling, six Q3 legs with 60 Ω of rsil each that an NMOS shorts in LP, switching pair, LO coupling, IF tank capacitors, the IF common-mode feed with a second branch in HL, and a PMOS-switched shunt across the IF in HL |
+| Mixer | ip/rxfe_mixer.spice | RF coupling through two 4 pF capacitors in series, whose middle node rfsh the shunt coil holds at ground below the RF band, six Q3 legs with 60 Ω of rsil each that an NMOS shorts in LP, switching pair, LO coupling, IF tank capacitors, the IF common-mode feed with a second branch in HL, and a PMOS-switched shunt across the IF in HL |
 | LO buffer | ip/rxfe_lobuf.spice | DC block, 50 Ω termination, pair with unequal loads for amplitude balance |
+| Mixer core | ip/rxfe_mixer_core.spice | rxfe_mixer and rxfe_lobuf, the drawn cell (layout/rxfe_mixer_core.py) |
 | Coil | ip/rxfe_coil.spice | lumped coil model |
-| Front end | ip/rxfe_top.spice | the blocks with Lg 1.35 nH, Ls 0.22 nH, Lload 0.7 nH and two 15 nH IF coils, with lop and lon brought out |
+| Front end | ip/rxfe_top.spice | the two cores with Lg 1.35 nH, Ls 0.22 nH, Lload 0.7 nH, the 10 nH shunt coil Lrf at the mixer input and two 15 nH IF coils, with lop and lon brought out |
 | Divider | ip/rxfe_div8.spice | three CML divide-by-2 stages of NMOS master-slave latches with rppd loads (0.35, 0.15 and 0.10 mA a latch), tails from an NMOS mirror fed by copies of the reference, the first clock pair coupled to lop and lon by 30 fF each |
 | LO2 driver | ip/rxfe_lo2.spice | AC-coupled self-biased inverters from CML to CMOS, four 25 % phases from NOR gates of adjacent 50 % phases, gate drivers skewed to leave a gap between phases |
 | I/Q mixer | ip/rxfe_mixer2.spice | 5 pF coupling capacitors, 2 x 500 Ω termination to vcm2 with 0.24 pF across the input, eight NMOS switches of 10 µm, 6 pF hold capacitors, vcm2 at 0.25 V from a reference copy into rppd |
@@ -197,7 +198,7 @@ The reference current into the trim array is I_unit x (24 + code), with code 6 a
 
 ## Benches
 
-Every bench of `signoff/rxfe.toml` runs on the extracted core, with the mixer, the LO buffer and the coils as schematics.
+Every bench of `signoff/rxfe.toml` runs on both extracted cores, the LNA core and the mixer core, with the coils as lumped models.
 
 | Bench | Kind | Figures |
 |---|---|---|
@@ -212,16 +213,20 @@ Every bench of `signoff/rxfe.toml` runs on the extracted core, with the mixer, t
 | supply_step | deck with post script | peak_pct and settle_ns of the vcclna current through a 0.2 V supply step in 1 ns, each level held 3 µs |
 | range_step | deck with post script | settle_ns of the vcclna current after the range pin rises and falls, each range held 3 µs |
 | power | deck | power_lp_mw, power_hl_mw from a transient with the LO on |
+| supply_ripple | deck | vcclna_dbc and vcc_dbc, the larger IF sideband against the carrier from 20 mV of ripple at 644/70 MHz on vcclna and 644/35 MHz on vcc in one transient at -40 dBm, read by single-bin DFTs over 70 IF periods |
+| lo_drive | deck with post script | lo_b4_mv, lo_b5_mv, lo_min_mv, lo_balance_db and the phase error from 180 degrees of the LO at the switch bases, LP at -40 dBm |
 | ctrl_reset | command (Icarus) | unknown_outputs |
 | model | command (benches/model.py) | gain_error_db, the worst difference between the model and the chain at codes 0, 6 and 15 in both ranges, and the model's figures at the reset and trimmed codes |
 | ctrl_bench | command (Icarus) | failures and checks of the production trim through the serial port around the model |
 | ctrl_flow | command (OpenROAD flow) | drc_violations, setup_slack_ns at the slow corner, hold_slack_ns at the fast corner |
 
-The decks that probe the core's inner nets (vce, lna_iip3, bias_loop) place the core themselves and include `benches/frontend.inc` for the rest of rxfe_top, because signoff maps inner nets to the extracted netlist only behind an instance in the deck. The measurements are in benches/meas/ and benches/*.py, and each has known-answer tests under tests/.
+The decks that probe the cores' inner nets (vce, lna_iip3, bias_loop, lo_drive) place the LNA core themselves and include `benches/frontend.inc` for the rest of rxfe_top, because signoff maps inner nets to the extracted netlist only behind an instance in the deck. The measurements are in benches/meas/ and benches/*.py, and each has known-answer tests under tests/.
 
-`signoff/rxfe_core.toml` judges the drawn core alone: the kit's DRC, LVS against the core's schematic, extraction, and the LP noise figure on the extracted core at every corner.
+`signoff/rxfe_core.toml` judges the drawn LNA core alone: the kit's DRC, LVS against the core's schematic, extraction, and the LP noise figure on the extracted core at every corner.
 
-`signoff/rxfe_rx.toml` judges the receiver, with the LNA core extracted and the other blocks as schematics. Its decks include benches/receiver.inc, which places rxfe_rx with the baseband loads and a supply of its own on vccif2. The divider's symmetric state is an exact solution of a noiseless transient, so every bench that holds the divider puts a seeded random current of 1 µA rms across the master outputs of each stage, as device noise does in silicon.
+`signoff/rxfe_mixer_core.toml` judges the drawn mixer core: DRC, LVS and extraction of the cell, and the LP conversion gain with both cores extracted at every corner. Its bench chain_lp runs benches/core_chain.sp, the drive of chain_lp with the running divider on lop and lon.
+
+`signoff/rxfe_rx.toml` judges the receiver, with both cores extracted and the second IF's blocks as schematics. Its decks include benches/receiver.inc, which places rxfe_rx with the baseband loads and a supply of its own on vccif2. The divider's symmetric state is an exact solution of a noiseless transient, so every bench that holds the divider puts a seeded random current of 1 µA rms across the master outputs of each stage, as device noise does in silicon.
 
 | Bench | Kind | Figures |
 |---|---|---|
@@ -232,7 +237,7 @@ The decks that probe the core's inner nets (vce, lna_iip3, bias_loop) place the 
 | div_load | deck with post script | LP conversion gain of rxfe_top with the running divider on lop and lon and without it, and the difference |
 | if2en_step | deck with post script | the first IF before and after if2en rises at 40 ns, and the time for the baseband envelope to stay within 3 % of its final level |
 
-Longer records run outside CI from `benches/records.toml`, which adds the crossings as corners: `make compression`, `make crossings`, `make supply-transfer`, `make operating-point`, `make trim-mc`, `make temp-sweep`, `make mixer-noise`, `make vce-limit` and `make mixer2-alone`. The model's records are `make model-compression` and `make model-trim`, and `make model-params` refreshes model/params_tt.txt, the typical corner's parameter file that ctrl_bench reads. `make gain-plot` draws doc/gain_band_temp.png, and `make bench-times` prints the wall time of each bench of the last sign-off run.
+Longer records run outside CI from `benches/records.toml`, which adds the crossings as corners: `make compression`, `make crossings`, `make supply-transfer`, `make operating-point`, `make trim-mc`, `make temp-sweep`, `make mixer-noise`, `make vce-limit`, `make mixer2-alone`, `make ripple-1mhz`, `make strap-trim` and `make strap-noise`. The model's records are `make model-compression` and `make model-trim`, and `make model-params` refreshes model/params_tt.txt, the typical corner's parameter file that ctrl_bench reads. `make gain-plot` draws doc/gain_band_temp.png, and `make bench-times` prints the wall time of each bench of the last sign-off run.
 
 ## Model
 
@@ -240,8 +245,14 @@ The model bench takes its parameters at each corner from block runs on the extra
 
 ## Layout
 
-The LNA core is drawn by `layout/rxfe_lna_core.py` (`make layout`), a klayout.db script that reads the core's three netlists and places the PDK's npn13G2 cells and PCells one at a time, so the drawing follows every change of size or device. The GDS is built in CI and never committed. The LNA's RF devices form one block: Q1 and the four replica units interleaved in one row with dummies at both ends, a tapered Metal4 emitter strap and a Metal5 base strap over the row, the cascode directly above with a short collector strap, and Cex, the HL capacitance, the base feed and the DC block at the input end. The bias cell follows in rows with one channel of tracks above and below each row: the replica string beside the reference resistor in one orientation, the error amplifier's input pairs in ABBA order, and the trim units with their degeneration and switches in a row. Every port is labelled on Metal3 in the top cell, and every inner net of the bias cell carries a label with its flattened name, so the extracted netlist keeps the schematic's names.
+The LNA core is drawn by `layout/rxfe_lna_core.py` (`make layout`), a klayout.db script that reads the core's three netlists and places the PDK's npn13G2 cells and PCells one at a time, so the drawing follows every change of size or device. The GDS is built in CI and never committed. The LNA's RF devices form one block: Q1 and the four replica units interleaved in one row with dummies at both ends, an emitter strap of Metal4 and Metal5 with TopMetal1 over the Q1 units and a base strap of Metal5 and TopMetal1 2 µm wide, both fed at their centre, the cascode directly above with a short collector strap, and Cex, the HL capacitance, the base feed and the DC block at the input end. The bias cell follows in rows with one channel of tracks above and below each row: the replica string beside the reference resistor in one orientation, the error amplifier's input pairs in ABBA order, and the trim units with their degeneration and switches in a row. Every port is labelled on Metal3 in the top cell, and every inner net of the bias cell carries a label with its flattened name, so the extracted netlist keeps the schematic's names.
 
 ![Layout of rxfe_lna_core](doc/layout.png)
 
-Substrate ties are placed so that every part of an N+ area outside a well lies within 20 µm of one (LU.b), and wide lines keep the wide-line spaces: 0.22 µm on Metal1 wider than 0.3 µm and 0.24 µm on Metal2 to Metal5 wider than 0.39 µm over a run above 1 µm, 0.6 µm where width and run pass 10 µm, and 5 µm on TopMetal2 wider than 5 µm over a run above 50 µm. The drawing script checks these spaces before it writes the GDS. Besides the PDK's DRC, `layout/rule_margins.py` measures both rules on the drawn core and prints the margins in CI.
+The script prints each strap's resistance from its drawn widths and the kit's typical sheet resistance (0.088 Ω/sq on Metal2 to Metal5 and 0.018 Ω/sq on TopMetal1): the emitter strap has 0.328 Ω from the feed to the farthest emitter and drops 0.715 mV at 8 mA, and the base strap 0.539 Ω. A capacitance-only extraction leaves both out, so `make strap-trim` and `make strap-noise` add their effective resistances in series with the extracted netlist (scripts/strap_netlist.py) and rerun the trim and the noise figure.
+
+The mixer core is drawn by `layout/rxfe_mixer_core.py`, which names each device and wire by coordinates and shares only the kit helpers of `layout/kitdraw.py` with the LNA core's script. The right half is drawn once and mirrored about the switching pair's centre line: the switching pair, the six Q3 legs with their rsil and shorting NMOS, the LO coupling capacitors and base feeds, the HL shunt, the IF tank capacitors and the LO buffer's pair, whose collectors reach the switch bases over LO lines of equal length. The two RF coupling capacitors stand below the left legs. Every port is labelled, and so are the inner nets that benches probe (xmixer_tail, xmixer_b4, xmixer_b5, xmixer_q3b, xlobuf_emit). tests/test_mixer_core_layout.py holds the mirrored groups and the LO line lengths.
+
+![Layout of rxfe_mixer_core](doc/layout_mixer_core.png)
+
+Substrate ties are placed so that every part of an N+ area outside a well lies within 20 µm of one (LU.b), and wide lines keep the wide-line spaces: 0.22 µm on Metal1 wider than 0.3 µm and 0.24 µm on Metal2 to Metal5 wider than 0.39 µm over a run above 1 µm, 0.6 µm where width and run pass 10 µm, and 5 µm on TopMetal2 wider than 5 µm over a run above 50 µm. The drawing script checks these spaces before it writes the GDS. Besides the PDK's DRC, `layout/rule_margins.py` measures both rules on each drawn core and prints the margins in CI.

@@ -12,6 +12,8 @@ Attempts, LP at tt, on the same netlists, with the modulation from the small-sig
 | 1.5 pF, 10 nH coil to ground, 1.5 pF | | 23.17 dB |
 | 4 pF, 10 nH coil to ground, 4 pF | 0.47 % (0.97 % at 18.4 MHz) | 24.44 dB |
 
+The gains in this table were read over IF periods 16 to 24, before the mixer input had settled (note mixer-input-settling), and serve to compare the networks.
+
 A split base feed cannot reach the target, because the decoupling cap must be far larger than on-chip sizes at 9 MHz. A shunt resistor between two coupling caps rejects the ripple but loads the RF node and costs 1.6 to 2.6 dB. A shunt coil is a low impedance only well below the RF band, so the RF node keeps its level, and two larger caps keep the LNA load tuned.
 
-Fix: lna_out reaches Q3's base through two 4 pF MIM caps in series, and the node between them (rfsh, a pin of the mixer) returns to ground through a 10 nH coil in rxfe_top. Its 36 ohm series loss holds that node at ground up to a few hundred MHz. The supply_ripple rows (at most -40 dBc at every corner in both ranges) judge it.
+Fix: lna_out reaches Q3's base through two MIM caps in series, and the node between them (rfsh, a pin of the mixer) returns to ground through a 10 nH coil in rxfe_top. The first cap (xcrf) is 1.5 pF and the second (xcrf2) 4 pF, because a larger first cap let a supply edge charge it through the coil (note mixer-input-supply-step). Its 36 ohm series loss holds that node at ground up to a few hundred MHz, and at 5.8 GHz it is a high impedance. The supply_ripple rows (at most -40 dBc at every corner in both ranges) judge it. The larger caps slowed the mixer input's settling in the transient benches, which note mixer-input-settling records.
