@@ -5,9 +5,9 @@ supply_ripple if sidebands from 20 mV of ripple on vcclna and on vcc, rf at -40 
 
 * fif/nlna on vcclna and twice that on vcc, so the window of nlna if periods holds whole periods
 * of the if, of each sideband, of the rf and of the lo. The if settles from the start of the lo
-* with the 4 pf at q3's base over its 13 kohm feed, which at ss_cold leaves 9 % at period 16, so
-* the window opens at period 48.
-.param fif=644meg nlna=70 flna={fif/nlna} fvcc={2*flna} first=48 last={first+nlna}
+* with the 4 pf at q3's base over its 13 kohm feed, so the window opens at period 32, and
+* benches/supply_ripple.py fits what is left of the settling beside the sidebands.
+.param fif=644meg nlna=70 flna={fif/nlna} fvcc={2*flna} first=32 last={first+nlna}
 vcc vcc 0 dc {vdd} sin({vdd} {ripple} {fvcc})
 vlna vcclna 0 dc {vdd} sin({vdd} {ripple} {flna})
 brange range 0 v={rng}*v(vcc)

@@ -447,7 +447,7 @@ Every figure in this section comes from the CI run of 2026-12-24 on a fresh clon
      -
      - logic, ctrl_flow
 
-The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm (0.205 mm²) and carries 2103 fF of extracted wiring capacitance. All four planted faults are caught: the shorted replica feed by itrim_hl (71.4% at ss_hot), the open cascode collector via by LVS, the frame-length slip in rxfe_ctrl by ctrl_failures (10 failures), and the IF tank capacitors drawn 84 µm square by model_trimmed_gain (2.49 dB at ss_hot).
+The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm (0.205 mm²) and carries 2103 fF of extracted wiring capacitance. All four planted faults are caught: the shorted replica feed by itrim_hl (71.4% at ss_hot), the open cascode collector via by LVS, the frame-length slip in rxfe_ctrl by ctrl_failures (10 failures), and the IF coils typed 51 nH for 15 nH by model_trimmed_gain (2.49 dB at ss_hot).
 
 The model's other figures at the code that the production trim holds (code 7 in both ranges at every corner), from the same run:
 

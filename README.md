@@ -69,7 +69,7 @@ The receiver draws 13.92 mW at tt in LP with the RF and LO on, which the specifi
 
 The largest test input is the two-tone pair at -25 dBm each (5750 and 5850 MHz) in LP, and in HL that pair and one tone at -9 dBm at 5796 MHz, each with the LO at -5 dBm. The vce bench applies every one of them at every corner. The range change is slew limited, because the error amplifier's first stage charges the 5 pF Miller capacitor, so the LNA current takes up to 526 ns to settle after the range pin changes.
 
-The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm and carries 2103 fF of extracted wiring capacitance in 480 capacitors. All four planted faults are caught: the shorted replica feed by itrim_hl, the open cascode collector via by LVS, a frame-length slip in rxfe_ctrl by ctrl_failures, and IF tank capacitors drawn 84 µm square by model_trimmed_gain. The CI run took 24 min 50 s on 8 cores: 782 s for rxfe.toml (437 s for its rows and 344 s for its three faults), 10 s for rxfe_core.toml and 660 s for rxfe_rx.toml, whose receiver transients rx_bb and if2en_step take up to 322 and 337 s a corner. The stretch row that is missed is listed in `signoff/pending`, which CI prints.
+The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm and carries 2103 fF of extracted wiring capacitance in 480 capacitors. All four planted faults are caught: the shorted replica feed by itrim_hl, the open cascode collector via by LVS, a frame-length slip in rxfe_ctrl by ctrl_failures, and IF coils typed 51 nH for 15 nH by model_trimmed_gain. The CI run took 24 min 50 s on 8 cores: 782 s for rxfe.toml (437 s for its rows and 344 s for its three faults), 10 s for rxfe_core.toml and 660 s for rxfe_rx.toml, whose receiver transients rx_bb and if2en_step take up to 322 and 337 s a corner. The stretch row that is missed is listed in `signoff/pending`, which CI prints.
 
 The thinnest margins in that run are the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.52 V against 1.6 V at ff_cold, and 1.57 V at the ff_wcs_cold crossing), LP power (11.18 mW against 12 mW), the range-change settling at ss_hot (526 ns against 600 ns) the hold slack of the control logic (0.099 ns), and in the receiver the IF input resistance with if2en low (938.9 Ω against 900 Ω at ff_cold). CI's 24 min 50 s leaves about 5 minutes of its 30-minute budget.
 
@@ -131,7 +131,7 @@ Every block is a hand-written SPICE subcircuit built from npn13G2, rsil, rppd an
 | LNA | ip/rxfe_lna.spice | 9.6 pF DC block, Q1 (ten npn13G2 of Nx = 4), cascode Q2 with its base decoupled near vcc, 8 kΩ base feed, Cex with 380 fF switched in for HL, 180 Ω load de-Q with a PMOS-switched 12 Ω HL branch |
 | Bias cell | ip/rxfe_bias.spice | reference mirror, 4-bit trim array, replica of Q1 with its 80 kΩ N x R_F feed and the rsil copy of the Ls loss, two-stage NPN error amplifier, LO buffer bias |
 | LNA core | ip/rxfe_lna_core.spice | rxfe_lna and rxfe_bias, the drawn cell (layout/rxfe_lna_core.py) |
-| Mixer | ip/rxfe_mixer.spice | RF coupling through two 4 pF capacitors in series, whose middle node rfsh the shunt coil holds at ground below the RF band, six Q3 legs with 60 Ω of rsil each that an NMOS shorts in LP, switching pair, LO coupling, IF tank capacitors, the IF common-mode feed with a second branch in HL, and a PMOS-switched shunt across the IF in HL |
+| Mixer | ip/rxfe_mixer.spice | RF coupling through 1.5 pF and 4 pF in series, whose middle node rfsh the shunt coil holds at ground below the RF band, six Q3 legs with 60 Ω of rsil each that an NMOS shorts in LP, switching pair, LO coupling, IF tank capacitors, the IF common-mode feed with a second branch in HL, and a PMOS-switched shunt across the IF in HL |
 | LO buffer | ip/rxfe_lobuf.spice | DC block, 50 Ω termination, pair with unequal loads for amplitude balance |
 | Mixer core | ip/rxfe_mixer_core.spice | rxfe_mixer and rxfe_lobuf, the drawn cell (layout/rxfe_mixer_core.py) |
 | Coil | ip/rxfe_coil.spice | lumped coil model |
@@ -202,7 +202,7 @@ Every bench of `signoff/rxfe.toml` runs on both extracted cores, the LNA core an
 
 | Bench | Kind | Figures |
 |---|---|---|
-| chain_lp | deck | conv_gain_db, the 644 MHz bin over IF periods 16 to 24 |
+| chain_lp | deck | conv_gain_db, the 644 MHz bin over IF periods 32 to 40, after the mixer input has settled |
 | band | deck | conv_gain_db at 5742 MHz (LO 5104, IF 638) and 5850 MHz (LO 5200, IF 650) |
 | lna_sp | deck | s11_lp_db, s11_hl_db, mu_lp_min, mu_hl_min, Zin at 5.8 GHz |
 | lna_noise | deck | nf_db, with a noiseless source and a 290 K reference |
@@ -213,7 +213,7 @@ Every bench of `signoff/rxfe.toml` runs on both extracted cores, the LNA core an
 | supply_step | deck with post script | peak_pct and settle_ns of the vcclna current through a 0.2 V supply step in 1 ns, each level held 3 µs |
 | range_step | deck with post script | settle_ns of the vcclna current after the range pin rises and falls, each range held 3 µs |
 | power | deck | power_lp_mw, power_hl_mw from a transient with the LO on |
-| supply_ripple | deck | vcclna_dbc and vcc_dbc, the larger IF sideband against the carrier from 20 mV of ripple at 644/70 MHz on vcclna and 644/35 MHz on vcc in one transient at -40 dBm, read by single-bin DFTs over 70 IF periods |
+| supply_ripple | deck with post script | vcclna_dbc and vcc_dbc, the larger IF sideband against the carrier from 20 mV of ripple at 644/70 MHz on vcclna and 644/35 MHz on vcc in one transient at -40 dBm. The IF's complex envelope over each of 70 IF periods from period 32 is fitted, in its logarithm, by a cubic drift beside the ripple's harmonics, so the settling carrier does not read as a sideband |
 | lo_drive | deck with post script | lo_b4_mv, lo_b5_mv, lo_min_mv, lo_balance_db and the phase error from 180 degrees of the LO at the switch bases, LP at -40 dBm |
 | ctrl_reset | command (Icarus) | unknown_outputs |
 | model | command (benches/model.py) | gain_error_db, the worst difference between the model and the chain at codes 0, 6 and 15 in both ranges, and the model's figures at the reset and trimmed codes |

@@ -6,4 +6,4 @@ Cause: the transient starts the LO at zero, which moves Q3's operating point, an
 
 Smaller base caps settle faster but cost gain. Over periods 48 to 56, xcrf2 of 2 pF gave 23.62 dB at tt and 1.5 pF (with 6 or 8 pF for xcrf) 23.42 to 23.46 dB, against 24.61 dB with 4 pF (build/work scratch configurations on commit 427e918).
 
-Fix: xcrf2 stays at 4 pF (xcrf is now 1.5 pF for the supply step, note mixer-input-supply-step). chain_lp, band and the mixer core's chain bench read periods 32 to 40. The supply_ripple bench opens its window at period 48 and takes the IF's complex envelope over each IF period. It fits the envelope's logarithm with a cubic drift over the window beside the ripple's harmonics, so the sidebands are read against the settling carrier (benches/supply_ripple.py). With no ripple the fit reads -82 dBc at ss_cold. The model bench keeps periods 16 to 24 for the chain and the mixer alike, because row model_gain compares the two and the model bench is the longest in CI. Its absolute gain (row model_trimmed_gain) therefore reads about 0.3 dB high at tt.
+Fix: xcrf2 stays at 4 pF (xcrf is now 1.5 pF for the supply step, note mixer-input-supply-step). chain_lp, band and the mixer core's chain bench read periods 32 to 40. The supply_ripple bench opens its window at period 32 and takes the IF's complex envelope over each IF period. It fits the envelope's logarithm with a cubic drift over the window beside the ripple's harmonics, so the sidebands are read against the settling carrier (benches/supply_ripple.py). With no ripple the fit reads -64.9 dBc at the vcclna bins and -91.4 dBc at the vcc bins at ss_cold in LP (window from period 32, commit 1336478), and -82 dBc with the window from period 48. The model bench keeps periods 16 to 24 for the chain and the mixer alike, because row model_gain compares the two and the model bench is the longest in CI. Its absolute gain (row model_trimmed_gain) therefore reads about 0.3 dB high at tt.
