@@ -19,5 +19,5 @@ rlo losrc loin 50
 
 .include meas/if_bin.inc
 
-.tran 2p 63n 0 2p
+.tran 4p 63n 0 4p
 .end

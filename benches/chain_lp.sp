@@ -16,6 +16,7 @@ rrf rfsrc rfin 50
 vlo losrc 0 dc 0 sin(0 {lo} 5152meg)
 rlo losrc loin 50
 
-.tran 2p 62.5n 0 2p
+* 4 ps steps (43 a period at the rf) read 0.03 dB above 2 ps at tt, in about 60 % of the time
+.tran 4p 62.5n 0 4p
 .include meas/if_bin.inc
 .end

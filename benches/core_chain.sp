@@ -28,6 +28,6 @@ rrf rfsrc rfin 50
 vlo losrc 0 dc 0 sin(0 0.35566 5152meg)
 rlo losrc loin 50
 
-.tran 2p 62.5n 0 2p
+.tran 4p 62.5n 0 4p
 .include meas/if_bin.inc
 .end

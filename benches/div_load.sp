@@ -34,7 +34,7 @@ set wr_vecnames
 foreach a 0 1
   alterparam attach=$a
   reset
-  tran 2p 37.5n 0 2p
+  tran 4p 37.5n 0 4p
   let ifd = v(ifp)-v(ifn)
   wrdata div_load_$a ifd
 end

@@ -28,7 +28,7 @@ inoise3 xdut.ip xdut.in dc 0 trrandom(2 50p 0 1u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 170n 0 2p
+tran 4p 170n 0 4p
 let bbi = v(bbip)-v(bbin)
 let bbq = v(bbqp)-v(bbqn)
 let ifd = v(ifp)-v(ifn)

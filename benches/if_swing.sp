@@ -33,7 +33,7 @@ xron dron vccif2 chan 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 40n 0 2p
+tran 4p 40n 0 4p
 let sidep = v(xdut.xmix2.ap)
 let siden = v(xdut.xmix2.an)
 wrdata if_swing sidep siden

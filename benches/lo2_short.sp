@@ -77,9 +77,9 @@ foreach level -5 -8 -11 -14 -17 -20
   alterparam lodbm = $level
   reset
   if $level = -5
-    tran 2p 20n 0 2p
+    tran 4p 20n 0 4p
   else
-    tran 2p 16n 0 2p
+    tran 4p 16n 0 4p
   end
   wrdata lo2_short_level$level v(losrc) v(vccif2) v(p0) v(p90) v(p180) v(p270) i(vif2) i(vmdiv)
 end

@@ -70,7 +70,7 @@ bdfts dfts 0 v=(v(ifp)-v(ifn))*sin(2*pi*{fif}*time)
 
 # the if tank and the switch bases settle within about 15 if periods
 IF_WINDOW = (16 / F_IF, 24 / F_IF)
-TRAN = ".tran 2p 37.5n 0 2p"
+TRAN = ".tran 4p 37.5n 0 4p"
 
 
 def fail(message):

@@ -28,7 +28,7 @@ bfif fifc 0 v={fif}
 bperiods periodsc 0 v={nlna}
 bfirst firstc 0 v={first}
 
-.tran 2p {last/fif} 0 2p
+.tran 4p {last/fif} 0 4p
 .save v(ifp) v(ifn) v(fifc) v(periodsc) v(firstc)
 .control
 set wr_singlescale

@@ -404,6 +404,41 @@ Every figure in this section comes from the CI run of 2026-12-24 on a fresh clon
      - 526 / 497
      - 179 / 218
      - extracted, range_step
+   * - IF sidebands from 20 mV at 9.2 MHz on vcclna, LP / HL (dBc)
+     - ≤ -40 (own row)
+     - x
+     - x
+     - x
+     - x
+     - extracted, supply_ripple
+   * - IF sidebands from 20 mV at 18.4 MHz on vcc, LP / HL (dBc)
+     - ≤ -40 (own row)
+     - x
+     - x
+     - x
+     - x
+     - extracted, supply_ripple
+   * - LO amplitude at the switch bases, smaller of the two (mV)
+     - ≥ 110 (own row)
+     - x
+     - x
+     - x
+     - x
+     - extracted, lo_drive
+   * - LO balance between the switch bases (dB)
+     - ≤ 2.5 (own row)
+     - x
+     - x
+     - x
+     - x
+     - extracted, lo_drive
+   * - conversion gain, LP, mixer core extracted with the divider on lop and lon (dB)
+     - ≥ 14
+     - x
+     - x
+     - x
+     - x
+     - extracted, mixer core configuration
    * - total power, LP / HL, LO on, no RF (mW)
      - ≤ 12 / ≤ 25
      - 11.18 / 21.66
@@ -887,5 +922,7 @@ Every row of the specification is met at every corner. The following stay unmet 
 * The mixer noise figure is an estimate with the switching pair frozen, and no row limits it. Noise from the LO buffer that reaches the switch bases at the IF leads it.
 * The second IF is a first cut on schematics. The I/Q phase error with 30 mismatch samples, the second IF in the real-number model and its drawn core are not built yet, and signoff/pending lists them. The lowest LO input that divides is the bottom of the bench's list (-20 dBm), not a search.
 * The running I/Q mixer lowers the first IF by 2.7 to 4.1 dB against the termination alone, which the receiver's 24 dB row absorbs (27.89 dB at ss_hot).
-* The resistance of the LNA core's drawn emitter and base straps lies outside the capacitance-only extraction, and the mixer's rejection of ripple on vcc and vcclna has no bench yet. Both are listed in signoff/pending.
+* The resistance of the LNA core's drawn straps lies outside the capacitance-only extraction. The layout script prints it, and the records ``make strap-trim`` and ``make strap-noise`` add it to the extracted netlist (see Layout).
+* The receiver's rows run with the mixer core as a schematic without wire loads, because with it extracted the receiver's transients take CI past its 30 minutes. The mixer core is judged extracted in rxfe.toml and rxfe_mixer_core.toml.
+* The transient benches start the LO at zero, and the mixer input then settles through Q3's 13.3 kΩ base feed into 4 pF for about 30 IF periods. The chain benches read periods 32 to 40, the supply-ripple bench fits the settling beside the sidebands, and the model bench still reads periods 16 to 24 for the chain and the mixer alike, so its absolute gain reads about 0.3 dB high (note mixer-input-settling).
 * The thinnest margins are the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.52 V against 1.6 V at ff_cold and 1.57 V at the ff_wcs_cold crossing, in the LO buffer), LP power at tt (11.18 mW against 12 mW), the settling after a range change at ss_hot (526 ns against 600 ns) and the hold slack of the control logic at the fast corner (0.099 ns).

@@ -61,7 +61,7 @@ def test_missing_node_prints_no_figure(tmp_path):
 
 @pytest.mark.parametrize("edits", [
     [("*sin(2*pi*freq*time+phase)\nbifn", "*sin(2*pi*freq*time+phase\nbifn")],
-    [(".tran 2p 62.5n 0 2p\n", "")],
+    [(".tran 4p 62.5n 0 4p\n", "")],
     [(".include ", ".include missing/")],
 ], ids=["expression", "analysis", "include"])
 def test_garbled_deck_prints_no_figure(tmp_path, edits):

@@ -10,6 +10,6 @@ bifp ifp 0 v=1.2+0.5*sin(2*pi*5152meg*time)+0.75*polarity*amp*(time < 49n ? 3 : 
 bifn ifn 0 v=0.9-0.25*polarity*amp*(time < 49n ? 3 : 1)*sin(2*pi*freq*time+phase)
 rload ifp ifn 1k
 
-.tran 2p 62.5n 0 2p
+.tran 4p 62.5n 0 4p
 .include ../../benches/meas/if_bin.inc
 .end
