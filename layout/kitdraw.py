@@ -105,3 +105,30 @@ def strap_resistance(widths, taps, feed):
             reach = distance
             drops.append(drop)
     return per_um * max(abs(x - feed) for x in taps), max(drops), sum(drops) / len(drops)
+
+
+def check_wide_spaces(layout, cell):
+    """the wide-line spaces of the whole cell, as layout/rule_margins.py measures them, before anything is written"""
+    import rule_margins
+    for rule in rule_margins.SPACE_RULES:
+        index = layout.find_layer(*rule_margins.METALS[rule.layer])
+        if index is None:
+            continue
+        space = rule_margins.least_space(db.Region(cell.begin_shapes_rec(index)), rule, layout.dbu)
+        if space.least_um is not None and space.least_um < rule.space_um - 1e-6:
+            raise ValueError(f"{rule.name}: a space of {space.least_um:.3f} um beside a wide line, "
+                             f"under the {rule.space_um:g} um of the rule")
+
+
+def write_png(gds, path, box, width):
+    """a picture of the layout, width pixels wide, in the kit's layer colours"""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(KLAYOUT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), width, max(200, round(width * box.height() / box.width())))

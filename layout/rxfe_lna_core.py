@@ -12,9 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 import klayout.db as db  # noqa: E402
-from kitdraw import (GRID, KLAYOUT, LAYERS, METALS, VIAS, VIA_RULES, box, label, pcell, pin_boxes, snap,  # noqa: E402,F401
-                     strap_resistance, via_array)
-import rule_margins  # noqa: E402
+from kitdraw import (GRID, LAYERS, METALS, VIAS, VIA_RULES, box, check_wide_spaces, label, pcell,  # noqa: E402,F401
+                     pin_boxes, snap, strap_resistance, via_array, write_png)
 
 TOP = "rxfe_lna_core"
 NETLISTS = [ROOT / "ip" / "rxfe_lna_core.spice", ROOT / "ip" / "rxfe_lna.spice", ROOT / "ip" / "rxfe_bias.spice"]
@@ -905,18 +904,6 @@ def check_routing(shapes):
                     raise ValueError(f"{layer}: {net} and {other} come closer than {SPACE} um near {box}")
 
 
-def check_wide_spaces(layout, cell):
-    """the wide-line spaces of the whole cell, as layout/rule_margins.py measures them, before anything is written"""
-    for rule in rule_margins.SPACE_RULES:
-        index = layout.find_layer(*rule_margins.METALS[rule.layer])
-        if index is None:
-            continue
-        space = rule_margins.least_space(db.Region(cell.begin_shapes_rec(index)), rule, layout.dbu)
-        if space.least_um is not None and space.least_um < rule.space_um - 1e-6:
-            raise ValueError(f"{rule.name}: a space of {space.least_um:.3f} um beside a wide line, "
-                             f"under the {rule.space_um:g} um of the rule")
-
-
 def heavy_nets(devices):
     heavy = set(HEAVY)
     for _ in range(len(devices)):
@@ -937,19 +924,6 @@ def strap_figures(straps):
                         "farthest_drop_ohm": drop, "effective_ohm": effective}
     figures["emit"]["drop_mv_at_8ma"] = figures["emit"]["farthest_drop_ohm"] * STRAP_CURRENT * 1e3
     return figures
-
-
-def write_png(gds, path, box):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(KLAYOUT / "tech" / "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 900, max(200, round(900 * box.height() / box.width())))
 
 
 def main():
@@ -977,7 +951,7 @@ def main():
     args.gds.with_suffix(".straps.json").write_text(json.dumps(straps, indent=1) + "\n")
     if str(args.png) != "none":
         args.png.parent.mkdir(parents=True, exist_ok=True)
-        write_png(args.gds, args.png, cell.dbbox())
+        write_png(args.gds, args.png, cell.dbbox(), 900)
     box = cell.dbbox()
     print(f"{TOP}: {len(devices)} devices in {len(rows)} rows, {len(trunks)} trunks, "
           f"{box.width():.1f} x {box.height():.1f} um, {time.time() - start:.1f} s")

@@ -6,8 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 import klayout.db as db  # noqa: E402
-from kitdraw import LAYERS, box, label, pcell, pin_boxes, via_stack  # noqa: E402
-import rule_margins  # noqa: E402
+from kitdraw import LAYERS, box, check_wide_spaces, label, pcell, pin_boxes, via_stack, write_png  # noqa: E402
 
 TOP = "rxfe_mixer_core"
 GDS = ROOT / "build" / "gds" / "rxfe_mixer_core.gds"
@@ -466,31 +465,6 @@ def check_nets(shapes):
                                      f"{clash.bbox().to_dtype(0.001)}")
 
 
-def check_wide_spaces(layout, cell):
-    for rule in rule_margins.SPACE_RULES:
-        index = layout.find_layer(*rule_margins.METALS[rule.layer])
-        if index is None:
-            continue
-        space = rule_margins.least_space(db.Region(cell.begin_shapes_rec(index)), rule, layout.dbu)
-        if space.least_um is not None and space.least_um < rule.space_um - 1e-6:
-            raise ValueError(f"{rule.name}: a space of {space.least_um:.3f} um beside a wide line, "
-                             f"under the {rule.space_um:g} um of the rule")
-
-
-def write_png(gds, path, bbox):
-    import klayout.lay as lay
-    from kitdraw import KLAYOUT
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(KLAYOUT / "tech" / "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 500, max(200, round(500 * bbox.height() / bbox.width())))
-
-
 def main():
     parser = argparse.ArgumentParser(description="draws rxfe_mixer_core")
     parser.add_argument("--gds", type=Path, default=GDS)
@@ -510,7 +484,7 @@ def main():
     layout.write(str(args.gds))
     if str(args.png) != "none":
         args.png.parent.mkdir(parents=True, exist_ok=True)
-        write_png(args.gds, args.png, cell.dbbox())
+        write_png(args.gds, args.png, cell.dbbox(), 500)
     bbox = cell.dbbox()
     print(f"{TOP}: {bbox.width():.1f} x {bbox.height():.1f} um")
     print(f"wrote {args.gds}" + ("" if str(args.png) == "none" else f" and {args.png}"))
