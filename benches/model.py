@@ -429,7 +429,9 @@ def compare(model, chain):
 def main():
     folder, header, netlist, vdd, temp = environment()
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = int(os.environ.get("MODEL_JOBS", "2"))
+    # Four simulations at a time: the planted IF-coil fault reruns this bench at every corner after
+    # the rows, when the cores are free, and it sets CI's time.
+    jobs = int(os.environ.get("MODEL_JOBS", "4"))
     if jobs < 1:
         fail(f"MODEL_JOBS must be at least 1, not {jobs}")
 
