@@ -130,10 +130,11 @@ model-trim: layout
 flow:
 	bash benches/ctrl_flow.sh
 
-# if sidebands from supply ripple at 1 MHz on vcclna and 2 MHz on vcc, both ranges at typical
+# if sidebands from supply ripple at 1 MHz on vcclna and 2 MHz on vcc, both ranges at typical; the
+# window opens after 160 if periods, because the fit of a 1 us window cannot follow the first settling
 ripple-1mhz: layout
 	for range in 0 1; do \
-		$(SIGNOFF) sim $(RECORDS) supply_ripple --corner tt --at nlna=644 --at rng=$$range --out build/records/ripple-1mhz-$$range || exit 1; \
+		$(SIGNOFF) sim $(RECORDS) supply_ripple --corner tt --at nlna=644 --at first=160 --at rng=$$range --out build/records/ripple-1mhz-$$range || exit 1; \
 	done
 
 # mixer noise figure estimate from .noise with the switch pair frozen, both ranges at typical

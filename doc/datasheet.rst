@@ -120,7 +120,7 @@ Second IF
 
 The receiver rxfe_rx is a sliding-IF receiver. With the first LO at 8/9 of the RF, the divide-by-8 of the first LO (rxfe_div8) gives the second LO in quadrature at 636 to 653 MHz, and the LO2 driver (rxfe_lo2) turns its I and Q outputs into four 25 % phases at CMOS levels. The passive I/Q mixer (rxfe_mixer2) takes the first IF through 5 pF coupling capacitors onto a 2 x 500 Ω termination to vcm2 (0.25 V from a reference copy into rppd), and its eight NMOS switches sample it onto 6 pF hold capacitors at bbip, bbin, bbqp and bbqn. The divider's tails and the vcm2 current are copies of the reference current. The second IF runs from vccif2.
 
-With if2en low the divider and driver draw only leakage, the phases are low, and the termination presents the specification's IF load, 1 kΩ ∥ 0.3 pF within ±10 % and ±0.05 pF at every corner. The first IF's rows hold on that load. With if2en high the running switches load the first IF by 2.7 to 4.1 dB more than the termination alone, because the hold capacitors' steps at the LO2 harmonics meet the IF tank's capacitance. The baseband settles within 52 ns of if2en rising, the divider's start included.
+With if2en low the divider and driver draw only leakage, the phases are low, and the termination presents the specification's IF load, 1 kΩ ∥ 0.3 pF within ±10 % and ±0.05 pF at every corner. The first IF's rows hold on that load. With if2en high the running switches load the first IF by 2.9 to 4.1 dB more than the termination alone, because the hold capacitors' steps at the LO2 harmonics meet the IF tank's capacitance. The baseband settles within 56 ns of if2en rising, the divider's start included.
 
 The receiver's figure is the voltage gain from the available source voltage (half the open-circuit voltage of the 50 Ω source) to the differential baseband, the worse of I and Q, with the RF at 5812.1 MHz, the LO at 5152 MHz and the baseband at 16.1 MHz. Every figure below comes from the CI run named under Results, with the LNA core extracted and the other blocks as schematics (signoff/rxfe_rx.toml).
 
@@ -137,59 +137,59 @@ The receiver's figure is the voltage gain from the available source voltage (hal
      - Bench
    * - receiver gain, LP, -40 dBm, worse of I and Q (dB)
      - ≥ 24
-     - 32.66
-     - 35.67
-     - 27.89
-     - 36.98
+     - 31.67
+     - 35.05
+     - 27.25
+     - 35.90
      - rx_bb
    * - I/Q gain error at baseband (dB)
      - ≤ 0.25
-     - 0.010
-     - 0.013
-     - 0.007
+     - 0.017
+     - 0.014
      - 0.011
+     - 0.017
      - rx_bb
    * - I/Q phase error at baseband (deg)
      - printed
-     - 0.09
-     - 0.09
+     - 0.08
+     - 0.19
      - 0.05
-     - 0.11
+     - 0.12
      - rx_bb
    * - first IF at the switches, LP, -40 dBm, largest swing a side (V)
      - ≤ 0.25
-     - 0.094
-     - 0.129
-     - 0.057
-     - 0.154
+     - 0.086
+     - 0.124
+     - 0.055
+     - 0.139
      - rx_bb
    * - first IF at the switches, HL, -25 dBm pair, largest swing a side (V)
      - ≤ 0.25
-     - 0.120
-     - 0.155
-     - 0.097
-     - 0.127
+     - 0.121
+     - 0.159
+     - 0.099
+     - 0.131
      - if_swing
    * - largest switch on-resistance over that swing (Ω)
      - printed
-     - 69
+     - 70
      - 93
      - 98
-     - 54
+     - 55
      - if_swing
    * - second IF current on vccif2 (mA)
      - ≤ 2.2 at tt
-     - 1.81
-     - 1.73
-     - 1.64
+     - 1.82
+     - 1.74
+     - 1.65
      - 2.01
      - rx_bb
    * - receiver power, LP, RF and LO on (mW)
      - printed
-     - 13.92
-     - 12.29
+     - 13.91
+     - 12.25
      - 11.91
-     - 16.34
+     - 16.24
      - rx_bb
    * - division at LO 5089 / 5222 MHz
      - exactly 8
@@ -201,9 +201,9 @@ The receiver's figure is the voltage gain from the available source voltage (hal
    * - I/Q phase error at the switch gates, LO 5089 / 5222 MHz (deg)
      - ≤ 2
      - 0.04 / 0.02
-     - 0.09 / 0.12
-     - 0.12 / 0.17
-     - 0.01 / 0.00
+     - 0.10 / 0.12
+     - 0.13 / 0.16
+     - 0.01 / 0.01
      - lo2_short
    * - lowest LO input that still divides by 8 (dBm)
      - ≤ -14
@@ -221,24 +221,24 @@ The receiver's figure is the voltage gain from the available source voltage (hal
      - if_load
    * - change of the LP conversion gain with the divider running on lop and lon (dB)
      - ≤ 0.2
-     - 0.070
-     - 0.114
-     - 0.117
-     - 0.054
+     - 0.055
+     - 0.103
+     - 0.122
+     - 0.009
      - div_load
    * - first IF change when if2en rises (dB)
      - printed
-     - -3.68
-     - -3.75
-     - -2.75
-     - -4.06
+     - -3.82
+     - -4.03
+     - -2.85
+     - -4.13
      - if2en_step
    * - baseband settling after if2en rises (ns)
      - ≤ 100 (own row)
-     - 45
+     - 48
      - 43
-     - 51
-     - 40
+     - 56
+     - 39
      - if2en_step
 
 The lowest LO input is the bottom of the bench's list of levels (-5 to -20 dBm in 3 dB steps), so the divider may divide at lower levels still. The phases are 20.7 to 23.2 % of a period wide, each a little short of a quarter so that adjacent phases never overlap. The receiver's power is printed beside the specification's power rows, which judge rxfe_top. The I/Q phase error with mismatch, the second IF in the model and its drawn core are not built yet.
@@ -286,7 +286,7 @@ In LP the LO buffer sets the largest collector-emitter voltage up to -17 dBm at 
 Results
 -------
 
-Every figure in this section comes from the CI run of 2026-12-24 on a fresh clone of commit 286d098 (``.ci/run``, with ``signoff run`` on signoff/rxfe.toml, signoff/rxfe_core.toml and signoff/rxfe_rx.toml, all SIGNOFF PASS). The corners are tt (1.5 V, 27 °C), ss_cold (1.4 V, -40 °C), ss_hot (1.4 V, 85 °C) and ff_cold (1.6 V, -40 °C), with wcs passives and HBTs at ss and bcs at ff. The source column says where a figure comes from: "extracted" is the extracted LNA core with the mixer, LO buffer and coils as schematics, "core alone" is the extracted core without the rest of the chain in rxfe_core.toml, "model" is the real-number model against the transistors, and "logic" is the RTL in Icarus or the OpenROAD flow.
+Every figure in this section comes from the CI run of 2026-12-25 on a fresh clone of commit 1ec23bf (``.ci/run``, with ``signoff run`` on signoff/rxfe.toml, signoff/rxfe_core.toml, signoff/rxfe_mixer_core.toml and signoff/rxfe_rx.toml, all SIGNOFF PASS). The corners are tt (1.5 V, 27 °C), ss_cold (1.4 V, -40 °C), ss_hot (1.4 V, 85 °C) and ff_cold (1.6 V, -40 °C), with wcs passives and HBTs at ss and bcs at ff. The source column says where a figure comes from: "extracted" is both drawn cores extracted (the LNA core, and the mixer with the LO buffer) with the coils as lumped models, "mixer core configuration" is rxfe_mixer_core.toml, whose chain bench also loads lop and lon with the running divider, "model" is the real-number model against the transistors, and "logic" is the RTL in Icarus or the OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -301,52 +301,52 @@ Every figure in this section comes from the CI run of 2026-12-24 on a fresh clon
      - Source
    * - conversion gain, LP, 5796 MHz, -40 dBm (dB)
      - ≥ 14
-     - 24.93
-     - 28.65
-     - 19.86
-     - 29.07
+     - 23.93
+     - 27.75
+     - 18.86
+     - 28.08
      - extracted, chain_lp
    * - conversion gain, LP, 5742 / 5850 MHz (dB)
      - ≥ 14
-     - 24.66 / 25.11
-     - 28.79 / 28.42
-     - 19.93 / 19.72
-     - 28.46 / 29.64
+     - 23.67 / 24.11
+     - 27.87 / 27.54
+     - 18.92 / 18.73
+     - 27.50 / 28.62
      - extracted, band
    * - LNA S11, 5.725 to 5.875 GHz, LP (dB)
      - ≤ -8
-     - -14.32
-     - -16.09
-     - -12.31
-     - -14.23
+     - -13.94
+     - -15.40
+     - -11.84
+     - -14.58
      - extracted, lna_sp
    * - LNA S11, 5.725 to 5.875 GHz, HL (dB)
      - ≤ -8
-     - -20.33
-     - -18.76
-     - -16.06
-     - -14.55
+     - -21.09
+     - -19.35
+     - -15.87
+     - -15.34
      - extracted, lna_sp
    * - LNA noise figure, 5.8 GHz, LP (dB)
      - ≤ 3.0 (2.2 at tt, stretch)
-     - 1.50
-     - 1.12
-     - 2.36
-     - 0.84
-     - extracted, lna_noise, and core alone
+     - 1.55
+     - 1.16
+     - 2.44
+     - 0.86
+     - extracted, lna_noise
    * - LNA IIP3, HL (dBm)
      - ≥ -8 (-3 stretch)
-     - 6.91
-     - 3.08
-     - 4.20
-     - 6.14
+     - 6.55
+     - 3.01
+     - 4.27
+     - 5.75
      - extracted, lna_iip3
    * - least mu, 0.1 to 20 GHz, LP / HL
      - > 1
      - 1.029 / 1.027
      - 1.022 / 1.020
-     - 1.035 / 1.033
-     - 1.021 / 1.020
+     - 1.032 / 1.033
+     - 1.022 / 1.020
      - extracted, lna_sp
    * - LNA current error after trim, LP / HL (%)
      - ≤ 6
@@ -379,65 +379,65 @@ Every figure in this section comes from the CI run of 2026-12-24 on a fresh clon
    * - largest HBT collector-emitter voltage at 1.6 V, largest test input of each range (V)
      - ≤ 1.6
      - 1.46
-     - 1.48
+     - 1.53
      - 1.40
-     - 1.52
+     - 1.50
      - extracted, vce
    * - bias loop phase margin (deg)
      - ≥ 45
-     - 70.5
-     - 69.2
-     - 83.6
-     - 64.3
+     - 70.6
+     - 69.3
+     - 83.8
+     - 64.4
      - extracted, bias_loop
    * - LNA current peak / settling after a 0.2 V supply step in 1 ns (%, ns)
      - ≤ 25, ≤ 200
-     - 10.6 / 32
-     - 13.4 / 107
-     - 8.4 / 36
-     - 11.7 / 129
+     - 16.5 / 30
+     - 19.3 / 108
+     - 16.8 / 31
+     - 16.3 / 129
      - extracted, supply_step
    * - LNA current settling after the range pin changes, LP to HL / HL to LP (ns)
      - ≤ 600 (own row)
-     - 215 / 267
+     - 215 / 268
      - 258 / 315
      - 526 / 497
-     - 179 / 218
+     - 180 / 219
      - extracted, range_step
    * - IF sidebands from 20 mV at 9.2 MHz on vcclna, LP / HL (dBc)
      - ≤ -40 (own row)
-     - x
-     - x
-     - x
-     - x
+     - -57.0 / -46.2
+     - -56.3 / -44.6
+     - -56.2 / -46.3
+     - -57.8 / -46.6
      - extracted, supply_ripple
    * - IF sidebands from 20 mV at 18.4 MHz on vcc, LP / HL (dBc)
      - ≤ -40 (own row)
-     - x
-     - x
-     - x
-     - x
+     - -42.9 / -52.5
+     - -41.3 / -44.9
+     - -43.6 / -44.6
+     - -42.2 / -64.8
      - extracted, supply_ripple
    * - LO amplitude at the switch bases, smaller of the two (mV)
      - ≥ 110 (own row)
-     - x
-     - x
-     - x
-     - x
+     - 222.0
+     - 192.5
+     - 197.0
+     - 245.9
      - extracted, lo_drive
    * - LO balance between the switch bases (dB)
      - ≤ 2.5 (own row)
-     - x
-     - x
-     - x
-     - x
+     - 1.23
+     - 0.08
+     - 0.42
+     - 1.78
      - extracted, lo_drive
    * - conversion gain, LP, mixer core extracted with the divider on lop and lon (dB)
      - ≥ 14
-     - x
-     - x
-     - x
-     - x
+     - 23.86
+     - 27.63
+     - 18.74
+     - 28.04
      - extracted, mixer core configuration
    * - total power, LP / HL, LO on, no RF (mW)
      - ≤ 12 / ≤ 25
@@ -448,17 +448,17 @@ Every figure in this section comes from the CI run of 2026-12-24 on a fresh clon
      - extracted, power
    * - model gain against the chain, worst of codes 0, 6 and 15 in both ranges (dB)
      - ≤ 1.0
-     - 0.020
-     - 0.180
-     - 0.158
-     - 0.101
+     - 0.039
+     - 0.235
+     - 0.173
+     - 0.093
      - model, model bench
    * - model gain, LP, at the trimmed code (dB)
      - ≥ 14
-     - 25.29
-     - 28.95
-     - 20.24
-     - 29.40
+     - 24.49
+     - 28.33
+     - 19.36
+     - 28.64
      - model, model bench
    * - control logic: failed checks / checks
      - 0 / ≥ 16
@@ -476,13 +476,13 @@ Every figure in this section comes from the CI run of 2026-12-24 on a fresh clon
      - logic, ctrl_reset
    * - control logic: routing violations, setup slack (slow), hold slack (fast)
      - 0, ≥ 0, ≥ 0
-     - 0, 1.562 ns, 0.099 ns
+     - 0, 1.563 ns, 0.321 ns
      -
      -
      -
      - logic, ctrl_flow
 
-The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm (0.205 mm²) and carries 2103 fF of extracted wiring capacitance. All four planted faults are caught: the shorted replica feed by itrim_hl (71.4% at ss_hot), the open cascode collector via by LVS, the frame-length slip in rxfe_ctrl by ctrl_failures (10 failures), and the IF coils typed 51 nH for 15 nH by model_trimmed_gain (2.49 dB at ss_hot).
+The drawn LNA core passes the kit's DRC and LVS, measures 548 x 375 µm (0.205 mm²) and carries 2150 fF of extracted wiring capacitance, and its LP noise figure on its own (rxfe_core.toml) is 1.56, 1.16, 2.44 and 0.87 dB at the four corners. The drawn mixer core passes both, measures 203.2 x 259.8 µm (0.053 mm²) and carries 522 fF. All four planted faults are caught: the shorted replica feed by itrim_hl (71.4% at ss_hot), the open cascode collector via by LVS, the frame-length slip in rxfe_ctrl by ctrl_failures (10 failures), and the IF coils typed 51 nH for 15 nH by model_trimmed_gain (9.59 dB at ss_hot). The receiver's rows run with the mixer core as a schematic without wire loads, and the chain and receiver benches take 4 ps steps (note ci-time).
 
 The model's other figures at the code that the production trim holds (code 7 in both ranges at every corner), from the same run:
 
@@ -501,25 +501,25 @@ The model's other figures at the code that the production trim holds (code 7 in 
      - 2.964 / 7.707
      - 3.029 / 7.950
    * - total supply current, LP / HL (mA)
-     - 7.68 / 14.77
-     - 7.28 / 14.18
-     - 7.05 / 14.35
-     - 8.44 / 14.80
+     - 7.70 / 14.78
+     - 7.31 / 14.19
+     - 7.07 / 14.35
+     - 8.42 / 14.82
    * - conversion gain, HL (dB)
-     - 4.12
-     - 7.51
-     - 3.40
-     - 4.07
+     - 3.75
+     - 7.11
+     - 2.96
+     - 3.76
    * - LNA IIP3 from -36 dBm tones, LP / HL (dBm)
-     - -9.7 / 5.6
-     - -12.9 / 2.5
-     - -10.2 / 4.7
-     - -10.6 / 4.5
+     - -7.7 / 5.3
+     - -15.2 / 2.4
+     - -7.9 / 4.8
+     - -8.6 / 4.2
    * - LNA noise figure, LP / HL (dB)
-     - 1.48 / 3.42
-     - 1.10 / 2.97
-     - 2.33 / 4.79
-     - 0.83 / 2.27
+     - 1.53 / 3.47
+     - 1.15 / 3.01
+     - 2.40 / 4.85
+     - 0.85 / 2.30
 
 The model's conversion gain against the chain at the three codes that the model bench compares, from the same run (model minus chain in brackets):
 
@@ -533,40 +533,50 @@ The model's conversion gain against the chain at the three codes that the model 
      - ss_hot (dB)
      - ff_cold (dB)
    * - LP, 0
-     - 22.28 (-0.001)
-     - 26.37 (+0.180)
-     - 17.14 (+0.158)
-     - 26.60 (-0.053)
+     - 21.39 (-0.014)
+     - 25.66 (+0.235)
+     - 16.19 (+0.173)
+     - 25.80 (-0.014)
    * - LP, 6
-     - 24.93 (-0.009)
-     - 28.65 (-0.002)
-     - 19.86 (+0.010)
-     - 29.07 (-0.032)
+     - 24.10 (+0.005)
+     - 28.02 (-0.002)
+     - 18.96 (+0.023)
+     - 28.29 (-0.015)
    * - LP, 15
-     - 27.82 (-0.020)
-     - 30.92 (+0.117)
-     - 22.71 (+0.113)
-     - 32.02 (-0.101)
+     - 27.00 (-0.032)
+     - 30.30 (+0.125)
+     - 21.84 (+0.131)
+     - 31.21 (-0.046)
    * - HL, 0
-     - 2.02 (+0.013)
-     - 5.41 (-0.059)
-     - 1.09 (-0.030)
-     - 2.29 (+0.077)
+     - 1.61 (+0.039)
+     - 4.98 (-0.027)
+     - 0.63 (+0.003)
+     - 1.94 (+0.093)
    * - HL, 6
-     - 3.85 (+0.003)
-     - 7.24 (-0.008)
-     - 3.08 (+0.027)
-     - 3.85 (+0.006)
+     - 3.46 (+0.022)
+     - 6.82 (+0.019)
+     - 2.62 (+0.046)
+     - 3.52 (+0.018)
    * - HL, 15
-     - 5.97 (+0.002)
-     - 9.48 (-0.067)
-     - 5.44 (-0.015)
-     - 5.56 (+0.054)
+     - 5.58 (+0.027)
+     - 9.06 (-0.035)
+     - 4.97 (+0.007)
+     - 5.24 (+0.068)
 
 Records
 -------
 
-These runs lie outside CI and were made once on 2026-12-24 with the extracted core, the mixer and LO buffer as schematics. Each names its make target and commit. The 300-sample trim, temperature, supply-transfer and operating-point records were made on commit 72f5cb8, whose circuit differs from today's only in the 2 pF ground of o1b, which sets no DC or small-signal figure (the four corners of the CI run give the same gain, S11, noise and trim figures as before the change). The mixer-noise record was made on commit 721a44a, the compression and vce records on commits f5e9177 to 9ff83a5, and the model records on commit e58ba65.
+These runs lie outside CI. The first group ran on commit 1ec23bf with the present circuit (the strap records on commit d018ece). The others were made once on 2026-12-24 with the extracted LNA core and the mixer and LO buffer as schematics with estimated wire loads and the former single 1.5 pF RF coupling capacitor, and were not run again after the mixer core was drawn.
+
+**Supply ripple at 1 MHz** (``make ripple-1mhz``, commit 1ec23bf, tt). The run with the window from IF period 32 read -35.4 dBc (vcclna) and -53.8 dBc (vcc) in LP and -51.7 and -48.7 dBc in HL. The LP vcclna figure is the carrier's first settling, a 2 % fall over the first 40 periods of the window that the fit of a 1 µs window cannot follow, so the target now opens the window at period 160.
+
+**Largest collector-emitter voltage at the ff_wcs_cold crossing** (``signoff sim benches/records.toml vce --corner ff_wcs_cold``, commit 1ec23bf). The largest test input of each range gives at most 1.53 V, in the LO buffer's Q6 with the LP pair, against 1.57 V before the mixer core was drawn and 1.6 V allowed.
+
+**LO drive at the crossings** (``signoff sim benches/records.toml lo_drive --corner C``, commit 822fbc1, with the mixer and LO buffer as schematics with estimated wire loads). The smaller base amplitude is 189.4 to 253.3 mV and the balance 0.66 to 2.03 dB, the largest at ff_hot_high.
+
+**Operating point and mixer noise** (``make operating-point`` and ``make mixer-noise``, commit 1ec23bf, tt). Q1's emitter current is 2.93 mA in LP and 7.74 mA in HL, and the LO buffer's tail splits 50.2% to Q6 when quiescent. The mixer noise estimate, with the mixer and LO buffer as schematics without wire loads and the two-capacitor RF input, is 6.60 dB DSB and 9.76 dB SSB in LP and 9.46 and 12.58 dB in HL. The table of mixer noise below predates the two-capacitor input.
+
+The older records follow. Each names its make target and commit. The 300-sample trim, temperature, supply-transfer and operating-point records were made on commit 72f5cb8, whose circuit differs from today's only in the 2 pF ground of o1b, which sets no DC or small-signal figure (the four corners of the CI run give the same gain, S11, noise and trim figures as before the change). The mixer-noise record was made on commit 721a44a, the compression and vce records on commits f5e9177 to 9ff83a5, and the model records on commit e58ba65.
 
 **Crossings** (``make crossings``, every block's shortest bench at each crossing of the specification's ranges). The gain, S11, NF, IIP3 and trim columns come from commit 72f5cb8, the VCE column from the vce bench with the largest test input of each range on commit 9ff83a5, and the phase margin, supply-step and range-change columns from ``signoff sim benches/records.toml supply_step bias_loop range_step --corner C`` on commit 098046c. The crossings were not run again after the HL shunt across the first IF was added, which moves the HL IIP3 at tt from 6.97 to 6.91 dBm and leaves the LP figures within 0.03 dB. Every row holds at every crossing.
 
@@ -750,15 +760,15 @@ Both cores are drawn from the kit's PCells by scripts of their own (``make layou
    * - rxfe_lna_core
      - LNA and bias cell, placed in rows by layout/rxfe_lna_core.py from its netlists
      - 548 x 375
-     - 2150 fF in 480 capacitors
+     - 2150 fF
      - LU.b reach 10.08 µm (20 µm), wide-line spaces 0.60 µm on Metal3 to Metal5 (0.24 µm)
    * - rxfe_mixer_core
      - mixer and LO buffer, drawn by coordinates by layout/rxfe_mixer_core.py and mirrored about the switching pair
-     - 203.2 x 280.2
-     - 540.5 fF in 209 capacitors
+     - 203.2 x 259.8
+     - 522 fF
      - LU.b reach 5.40 µm (20 µm), wide-line spaces 0.30 µm on Metal1 and Metal2, 0.42 to 0.60 µm on Metal3 to Metal5
 
-The rule margins come from ``layout/rule_margins.py`` on the GDS files of the release commit, and the wiring capacitance from signoff's extraction. The mixer core labels every port and the inner nets that benches probe (xmixer_tail, xmixer_b4, xmixer_b5, xmixer_q3b, xlobuf_emit), so the extracted netlist keeps those names. Its LO lines from the buffer's collectors to the switch bases have equal length, and tests/test_mixer_core_layout.py holds the mirrored groups.
+The rule margins come from ``layout/rule_margins.py`` on the GDS files of commit 1ec23bf, as CI prints them, and the wiring capacitance from signoff's extraction in the same CI run. The mixer core labels every port and the inner nets that benches probe (xmixer_tail, xmixer_b4, xmixer_b5, xmixer_q3b, xlobuf_emit), so the extracted netlist keeps those names. Its LO lines from the buffer's collectors to the switch bases have equal length, and tests/test_mixer_core_layout.py holds the mirrored groups.
 
 Q1's emitter strap and base strap in the LNA core are fed at their centre. A capacitance-only extraction cannot see their resistance, so the layout script prints it from the drawn widths and the kit's typical sheet resistance (0.088 Ω/sq on Metal2 to Metal5 and 0.018 Ω/sq on TopMetal1, from the kit's sg13g2_typ.itf), and two records add it to the extracted netlist.
 
@@ -810,7 +820,7 @@ Plots
 Bench run times
 ---------------
 
-The wall time of each bench in the CI run on commit 286d098 (``make bench-times``, from the start and end of each run folder), with eight runs at a time on 8 cores. The whole CI run took 24 min 50 s: 782 s for rxfe.toml (437 s for its rows and 344 s for its three planted faults), 10 s for the checks of rxfe_core.toml and 660 s for rxfe_rx.toml.
+The wall time of each bench in the CI run on commit 1ec23bf (``make bench-times``, from the start and end of each run folder). CI runs the front end's configuration with five runs at a time beside the other three with three, on 8 cores, and the model bench runs four simulations at a time, so its runs share the cores with the others. The whole CI run took 29 min 39 s: 1736 s for rxfe.toml (1095 s for its rows and 641 s for its three planted faults), 14 s for rxfe_core.toml, 108 s for rxfe_mixer_core.toml and 1183 s for rxfe_rx.toml.
 
 .. list-table::
    :header-rows: 1
@@ -822,60 +832,83 @@ The wall time of each bench in the CI run on commit 286d098 (``make bench-times`
      - Sum of runs (s)
    * - model
      - 4
-     - 276
-     - 1049
+     - 391
+     - 1369
+   * - supply_ripple
+     - 8
+     - 153
+     - 1015
+   * - band
+     - 8
+     - 139
+     - 824
    * - trim
      - 124
      - 9
-     - 807
-   * - band
-     - 8
-     - 54
-     - 367
+     - 763
    * - vce
      - 4
-     - 59
-     - 214
+     - 67
+     - 263
    * - supply_step
      - 4
-     - 52
-     - 180
+     - 54
+     - 210
    * - lna_iip3
      - 4
-     - 36
-     - 139
+     - 51
+     - 189
    * - chain_lp
      - 4
-     - 29
-     - 110
+     - 43
+     - 157
+   * - lo_drive
+     - 4
+     - 42
+     - 148
    * - range_step
      - 4
-     - 22
-     - 77
+     - 31
+     - 116
    * - ctrl_flow
      - 1
-     - 77
-     - 77
+     - 93
+     - 93
    * - power
      - 1
-     - 37
-     - 37
+     - 46
+     - 46
    * - bias_loop
      - 4
-     - 3
-     - 9
+     - 4
+     - 12
    * - lna_sp
      - 4
-     - 2
-     - 6
+     - 3
+     - 8
    * - lna_noise
      - 4
      - 1
-     - 2
+     - 3
    * - ctrl_bench, ctrl_reset
      - 1 each
      - below 1
      - below 1
+
+The bench of rxfe_mixer_core.toml (chain_lp, with benches/core_chain.sp):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - Bench
+     - Runs
+     - Longest run (s)
+     - Sum of runs (s)
+   * - chain_lp
+     - 4
+     - 63
+     - 224
 
 The benches of rxfe_rx.toml:
 
@@ -887,30 +920,30 @@ The benches of rxfe_rx.toml:
      - Runs
      - Longest run (s)
      - Sum of runs (s)
-   * - if2en_step
-     - 4
-     - 337
-     - 1285
-   * - rx_bb
-     - 4
-     - 322
-     - 1263
    * - lo2_short
      - 8
-     - 107
-     - 788
+     - 161
+     - 1045
+   * - if2en_step
+     - 4
+     - 229
+     - 822
+   * - rx_bb
+     - 4
+     - 335
+     - 753
    * - div_load
      - 4
-     - 96
-     - 366
+     - 79
+     - 287
    * - if_swing
      - 4
-     - 77
-     - 298
+     - 128
+     - 252
    * - if_load
      - 4
-     - below 1
      - 1
+     - 3
 
 Unmet and open
 --------------
@@ -921,8 +954,8 @@ Every row of the specification is met at every corner. The following stay unmet 
 * The model's 1 dB compression lies up to 2.9 dB below the chain's in LP, and in HL from 3.9 dB below it at code 0 to 6.5 dB above it at code 15, because the HL intercept's slope over the codes is fitted from the mixer alone. Only conversion gain is a row of the model, and the transistor record is the one to use for compression.
 * The mixer noise figure is an estimate with the switching pair frozen, and no row limits it. Noise from the LO buffer that reaches the switch bases at the IF leads it.
 * The second IF is a first cut on schematics. The I/Q phase error with 30 mismatch samples, the second IF in the real-number model and its drawn core are not built yet, and signoff/pending lists them. The lowest LO input that divides is the bottom of the bench's list (-20 dBm), not a search.
-* The running I/Q mixer lowers the first IF by 2.7 to 4.1 dB against the termination alone, which the receiver's 24 dB row absorbs (27.89 dB at ss_hot).
+* The running I/Q mixer lowers the first IF by 2.9 to 4.1 dB against the termination alone, which the receiver's 24 dB row absorbs (27.25 dB at ss_hot).
 * The resistance of the LNA core's drawn straps lies outside the capacitance-only extraction. The layout script prints it, and the records ``make strap-trim`` and ``make strap-noise`` add it to the extracted netlist (see Layout).
 * The receiver's rows run with the mixer core as a schematic without wire loads, because with it extracted the receiver's transients take CI past its 30 minutes. The mixer core is judged extracted in rxfe.toml and rxfe_mixer_core.toml.
 * The transient benches start the LO at zero, and the mixer input then settles through Q3's 13.3 kΩ base feed into 4 pF for about 30 IF periods. The chain benches read periods 32 to 40, the supply-ripple bench fits the settling beside the sidebands, and the model bench still reads periods 16 to 24 for the chain and the mixer alike, so its absolute gain reads about 0.3 dB high (note mixer-input-settling).
-* The thinnest margins are the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.52 V against 1.6 V at ff_cold and 1.57 V at the ff_wcs_cold crossing, in the LO buffer), LP power at tt (11.18 mW against 12 mW), the settling after a range change at ss_hot (526 ns against 600 ns) and the hold slack of the control logic at the fast corner (0.099 ns).
+* The thinnest margins are the IF sideband from 20 mV of ripple on vcc in LP at ss_cold (-41.3 dBc against -40 dBc), the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.53 V against 1.6 V at ss_cold, in the LO buffer), LP power at tt (11.17 mW against 12 mW), the settling after a range change at ss_hot (526 ns against 600 ns), the IF input resistance with if2en low (938.9 Ω against 900 Ω at ff_cold), and CI's time against its 30 minutes. The hold slack of the control logic is now 0.321 ns, after the flow's hold repair was given a 0.3 ns margin (note ctrl-flow-hold-margin). The LO buffer's largest collector-emitter voltage at the ff_wcs_cold crossing fell from 1.57 V to 1.53 V with the drawn mixer core (record above).

@@ -14,16 +14,16 @@ The receiver rxfe_rx continues to baseband as a sliding-IF receiver. The first L
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commit 286d098 (`.ci/run`, which runs `signoff run` on signoff/rxfe.toml, signoff/rxfe_core.toml and signoff/rxfe_rx.toml, all SIGNOFF PASS). The LNA core (rxfe_lna_core) is the extracted layout with its wiring capacitance, and the mixer, the LO buffer and the coils are schematics with estimated wire loads. Model rows compare the real-number model with those transistors, and logic rows come from the RTL in Icarus and the OpenROAD flow. Corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_cold (1.6 V, -40 C), and the stress row runs at 1.6 V at each of them. The trim rows with mismatch run 30 fixed-seed samples at each corner. doc/datasheet.rst gives every row at every corner.
+Every figure below comes from the CI run of 2026-12-25 on a fresh clone of commit 1ec23bf (`.ci/run`, which runs `signoff run` on signoff/rxfe.toml, signoff/rxfe_core.toml, signoff/rxfe_mixer_core.toml and signoff/rxfe_rx.toml, all SIGNOFF PASS). Both drawn cores, the LNA core (rxfe_lna_core) and the mixer core with the LO buffer (rxfe_mixer_core), are the extracted layouts with their wiring capacitance, and the coils are lumped models. Model rows compare the real-number model with those transistors, and logic rows come from the RTL in Icarus and the OpenROAD flow. Corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C) and ff_cold (1.6 V, -40 C), and the stress row runs at 1.6 V at each of them. The trim rows with mismatch run 30 fixed-seed samples at each corner. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| conversion gain, LP, 644 MHz into 1 kΩ ∥ 0.3 pF | ≥ 14 dB | 24.93 dB | 19.86 dB | ss_hot |
-| conversion gain at 5742 and 5850 MHz, LP (own row) | ≥ 14 dB | 24.66 dB | 19.72 dB | ss_hot, 5850 MHz |
-| LNA S11, 5.725 to 5.875 GHz, LP | ≤ -8 dB | -14.32 dB | -12.31 dB | ss_hot |
-| LNA S11, 5.725 to 5.875 GHz, HL | ≤ -8 dB | -20.33 dB | -14.55 dB | ff_cold |
-| LNA noise figure at 5.8 GHz, LP (290 K source) | ≤ 3.0 dB (2.2 dB stretch at tt) | 1.50 dB | 2.36 dB | ss_hot |
-| LNA IIP3, HL, tones at 5.750 and 5.850 GHz | ≥ -8 dBm (-3 dBm stretch) | 6.91 dBm | 3.08 dBm | ss_cold |
+| conversion gain, LP, 644 MHz into 1 kΩ ∥ 0.3 pF | ≥ 14 dB | 23.93 dB | 18.86 dB | ss_hot |
+| conversion gain at 5742 and 5850 MHz, LP (own row) | ≥ 14 dB | 23.67 dB | 18.73 dB | ss_hot, 5850 MHz |
+| LNA S11, 5.725 to 5.875 GHz, LP | ≤ -8 dB | -13.94 dB | -11.84 dB | ss_hot |
+| LNA S11, 5.725 to 5.875 GHz, HL | ≤ -8 dB | -21.09 dB | -15.34 dB | ff_cold |
+| LNA noise figure at 5.8 GHz, LP (290 K source) | ≤ 3.0 dB (2.2 dB stretch at tt) | 1.55 dB | 2.44 dB | ss_hot |
+| LNA IIP3, HL, tones at 5.750 and 5.850 GHz | ≥ -8 dBm (-3 dBm stretch) | 6.55 dBm | 3.01 dBm | ss_cold |
 | least mu from 0.1 to 20 GHz, LP | > 1 | 1.029 | 1.022 | ff_cold |
 | least mu from 0.1 to 20 GHz, HL | > 1 | 1.027 | 1.020 | ff_cold |
 | LNA current error after trim, LP | ≤ 6 % | 0.67 % | 1.01 % | ss_hot |
@@ -32,50 +32,65 @@ Every figure below comes from the CI run of 2026-12-24 on a fresh clone of commi
 | error after trim, 30 mismatch samples, HL | ≤ 6 % | 1.70 % | 4.00 % | ff_cold, sample 10 |
 | margin of the untrimmed current inside the trim span, 30 samples | ≥ 0 % | 7.3 % | 2.7 % | ff_cold, sample 10 |
 | untrimmed error at code 6, 30 samples, reported | 6 % stretch | 13.1 % | 18.7 % (missed) | ff_cold, sample 10 |
-| largest HBT collector-emitter voltage, largest test input of each range, 1.6 V | ≤ 1.6 V | 1.46 V | 1.52 V | ff_cold, LP pair, LO buffer |
-| phase margin of the bias loop | ≥ 45 deg | 70.5 deg | 64.3 deg | ff_cold |
-| LNA current peak through a 0.2 V supply step in 1 ns (own row) | ≤ 25 % | 10.6 % | 13.4 % | ss_cold |
-| settling within 2 % after that step (own row) | ≤ 200 ns | 32 ns | 129 ns | ff_cold |
-| settling within 2 % after the range pin changes, both edges (own row) | ≤ 600 ns | 267 ns | 526 ns | ss_hot, LP to HL |
-| total power, LP, tt and 1.5 V | ≤ 12 mW | 11.18 mW | | |
-| total power, HL, tt and 1.5 V | ≤ 25 mW | 21.66 mW | | |
-| model conversion gain against the chain, worst of codes 0, 6 and 15 in both ranges | ≤ 1.0 dB | 0.020 dB | 0.180 dB | ss_cold, LP code 0 |
-| model conversion gain, LP, at the trimmed code (own row) | ≥ 14 dB | 25.29 dB | 20.24 dB | ss_hot |
+| largest HBT collector-emitter voltage, largest test input of each range, 1.6 V | ≤ 1.6 V | 1.46 V | 1.53 V | ss_cold |
+| phase margin of the bias loop | ≥ 45 deg | 70.6 deg | 64.4 deg | ff_cold |
+| LNA current peak through a 0.2 V supply step in 1 ns (own row) | ≤ 25 % | 16.5 % | 19.3 % | ss_cold |
+| settling within 2 % after that step (own row) | ≤ 200 ns | 30 ns | 129 ns | ff_cold |
+| settling within 2 % after the range pin changes, both edges (own row) | ≤ 600 ns | 268 ns | 526 ns | ss_hot |
+| IF sidebands from 20 mV at 9.2 MHz on vcclna, LP (own row) | ≤ -40 dBc | -57.0 dBc | -56.2 dBc | ss_hot |
+| IF sidebands from 20 mV at 18.4 MHz on vcc, LP (own row) | ≤ -40 dBc | -42.9 dBc | -41.3 dBc | ss_cold |
+| IF sidebands from 20 mV at 9.2 MHz on vcclna, HL (own row) | ≤ -40 dBc | -46.2 dBc | -44.6 dBc | ss_cold |
+| IF sidebands from 20 mV at 18.4 MHz on vcc, HL (own row) | ≤ -40 dBc | -52.5 dBc | -44.6 dBc | ss_hot |
+| LO amplitude at the switch bases, smaller of the two (own row) | ≥ 110 mV | 222.0 mV | 192.5 mV | ss_cold |
+| LO balance between the switch bases (own row) | ≤ 2.5 dB | 1.23 dB | 1.78 dB | ff_cold |
+| total power, LP, tt and 1.5 V | ≤ 12 mW | 11.17 mW | | |
+| total power, HL, tt and 1.5 V | ≤ 25 mW | 21.65 mW | | |
+| model conversion gain against the chain, worst of codes 0, 6 and 15 in both ranges | ≤ 1.0 dB | 0.039 dB | 0.235 dB | ss_cold |
+| model conversion gain, LP, at the trimmed code (own row) | ≥ 14 dB | 24.49 dB | 19.36 dB | ss_hot |
 | control logic testbench around the model: failures / checks | 0 / ≥ 16 | 0 / 102 | | |
 | control logic outputs unknown after reset | 0 | 0 | | |
 | control logic after the OpenROAD flow: routing violations | 0 | 0 | | |
-| setup slack, slow library (1.35 V, 125 C), 5 % derate | ≥ 0 ns | 1.562 ns | | |
-| hold slack, fast library (1.65 V, -40 C), 5 % derate | ≥ 0 ns | 0.099 ns | | |
-| LNA noise figure, LP, on the extracted core alone (rxfe_core) | ≤ 3.0 dB | 1.50 dB | 2.36 dB | ss_hot |
+| setup slack, slow library (1.35 V, 125 C), 5 % derate | ≥ 0 ns | 1.563 ns | | |
+| hold slack, fast library (1.65 V, -40 C), 5 % derate | ≥ 0 ns | 0.321 ns | | |
+| LNA noise figure, LP, on the extracted LNA core alone (rxfe_core) | ≤ 3.0 dB | 1.56 dB | 2.44 dB | ss_hot |
+| conversion gain, LP, with both cores extracted and the divider on lop and lon (rxfe_mixer_core) | ≥ 14 dB | 23.86 dB | 18.74 dB | ss_hot |
 
-The receiver's rows (signoff/rxfe_rx.toml, SIGNOFF PASS in the same run) judge rxfe_rx with the LNA core extracted and the divider, LO2 driver, I/Q mixer and the rest of rxfe_top as schematics. The receiver's gain is the voltage gain from the available source voltage to the differential baseband, the worse of I and Q, at -40 dBm with the RF 16.1 MHz above the channel.
+The receiver's rows (signoff/rxfe_rx.toml, SIGNOFF PASS in the same run) judge rxfe_rx with the LNA core extracted and the mixer core, the divider, the LO2 driver and the I/Q mixer as schematics. The mixer core is judged extracted by the front end's rows and its own configuration, because with it extracted the receiver's transients would take CI past its 30 minutes. The receiver's gain is the voltage gain from the available source voltage to the differential baseband, the worse of I and Q, at -40 dBm with the RF 16.1 MHz above the channel.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| receiver gain, LP, to baseband | ≥ 24 dB | 32.66 dB | 27.89 dB | ss_hot |
-| I/Q gain error at baseband (own row) | ≤ 0.25 dB | 0.010 dB | 0.013 dB | ss_cold |
-| I/Q phase error at the switch gates, LO 5089 and 5222 MHz (own row) | ≤ 2 deg | 0.04 deg | 0.17 deg | ss_hot, 5222 MHz |
+| receiver gain, LP, to baseband | ≥ 24 dB | 31.67 dB | 27.25 dB | ss_hot |
+| I/Q gain error at baseband (own row) | ≤ 0.25 dB | 0.017 dB | 0.017 dB | tt |
+| I/Q phase error at the switch gates, LO 5089 and 5222 MHz (own row) | ≤ 2 deg | 0.04 deg | 0.16 deg | ss_hot, 5222 MHz |
 | division, LO 5089 and 5222 MHz (own row) | exactly 8 | 8 | 8 | |
 | lowest LO input that divides by 8 (own row) | ≤ -14 dBm | ≤ -20 dBm | ≤ -20 dBm | every corner |
-| first IF swing a side at the switches, LP, -40 dBm (own row) | ≤ 0.25 V | 0.094 V | 0.154 V | ff_cold |
-| first IF swing a side at the switches, HL, -25 dBm pair (own row) | ≤ 0.25 V | 0.120 V | 0.155 V | ss_cold |
-| IF input with if2en low at 644 MHz, R (own row) | 900 to 1100 Ω | 990.5 Ω | 938.9 / 1066 Ω | ff_cold / ss_cold |
+| first IF swing a side at the switches, LP, -40 dBm (own row) | ≤ 0.25 V | 0.086 V | 0.139 V | ff_cold |
+| first IF swing a side at the switches, HL, -25 dBm pair (own row) | ≤ 0.25 V | 0.121 V | 0.159 V | ss_cold |
+| IF input with if2en low at 644 MHz, R (own row) | 900 to 1100 Ω | 990.5 Ω | 938.9 / 1066.2 Ω | ff_cold / ss_cold |
 | IF input with if2en low at 644 MHz, C (own row) | 0.25 to 0.35 pF | 0.300 pF | 0.281 / 0.319 pF | ff_cold / ss_hot |
-| LP conversion gain change with the divider on lop and lon (own row) | ≤ 0.2 dB | 0.070 dB | 0.117 dB | ss_hot |
-| baseband settling after if2en rises (own row) | ≤ 100 ns | 45 ns | 51 ns | ss_hot |
-| second IF current on vccif2, tt and 1.5 V (own row) | ≤ 2.2 mA | 1.81 mA | | |
+| LP conversion gain change with the divider on lop and lon (own row) | ≤ 0.2 dB | 0.055 dB | 0.122 dB | ss_hot |
+| baseband settling after if2en rises (own row) | ≤ 100 ns | 48 ns | 56 ns | ss_hot |
+| second IF current on vccif2, tt and 1.5 V (own row) | ≤ 2.2 mA | 1.82 mA | | |
 
-The receiver draws 13.92 mW at tt in LP with the RF and LO on, which the specification's power rows do not judge because they hold rxfe_top. The largest switch on-resistance over the HL swing is 98 Ω (ss_hot). When if2en rises the first IF falls by 2.7 to 4.1 dB, more than the plan's 0.74 dB, because the hold capacitors' steps at the LO2 harmonics meet the IF tank's capacitance (note mixer2-if-loading). The HL range now shunts the first IF, so its conversion gain at code 6 is 3.85 dB at tt and at most 7.24 dB (ss_cold), which keeps the first IF inside the switches' swing with the largest test input (note hl-if-swing).
+The receiver draws 13.91 mW at tt in LP with the RF and LO on, which the specification's power rows do not judge because they hold rxfe_top. The largest switch on-resistance over the HL swing is 98 Ω (ss_hot). When if2en rises the first IF falls by 2.9 to 4.1 dB, more than the plan's 0.74 dB, because the hold capacitors' steps at the LO2 harmonics meet the IF tank's capacitance (note mixer2-if-loading). The HL range now shunts the first IF, so its conversion gain at code 6 is 3.46 dB at tt and at most 6.82 dB (ss_cold), which keeps the first IF inside the switches' swing with the largest test input (note hl-if-swing).
 
 The largest test input is the two-tone pair at -25 dBm each (5750 and 5850 MHz) in LP, and in HL that pair and one tone at -9 dBm at 5796 MHz, each with the LO at -5 dBm. The vce bench applies every one of them at every corner. The range change is slew limited, because the error amplifier's first stage charges the 5 pF Miller capacitor, so the LNA current takes up to 526 ns to settle after the range pin changes.
 
-The drawn core passes the kit's DRC and LVS, measures 548 x 375 µm and carries 2103 fF of extracted wiring capacitance in 480 capacitors. All four planted faults are caught: the shorted replica feed by itrim_hl, the open cascode collector via by LVS, a frame-length slip in rxfe_ctrl by ctrl_failures, and IF coils typed 51 nH for 15 nH by model_trimmed_gain. The CI run took 24 min 50 s on 8 cores: 782 s for rxfe.toml (437 s for its rows and 344 s for its three faults), 10 s for rxfe_core.toml and 660 s for rxfe_rx.toml, whose receiver transients rx_bb and if2en_step take up to 322 and 337 s a corner. The stretch row that is missed is listed in `signoff/pending`, which CI prints.
+The supply-ripple rows hold the IF sidebands from 20 mV of ripple at 9.2 MHz on vcclna and 18.4 MHz on vcc, read in one transient at -40 dBm. The mixer's RF input reaches Q3's base through 1.5 pF and 4 pF in series, and a 10 nH coil from the node between them to ground keeps the ripple that lna_out carries off the base (notes supply-ripple and mixer-input-supply-step). Before, the same case gave -16.8 dBc on vcclna in LP at tt. The LO amplitude and balance rows read the LO at the two switch bases of the drawn mixer core. Their balance limit of 2.5 dB leaves room for the LO buffer's own imbalance, 0.08 to 1.78 dB over the corners, which comes from its resistive tail (note lo-buffer-balance).
 
-The thinnest margins in that run are the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.52 V against 1.6 V at ff_cold, and 1.57 V at the ff_wcs_cold crossing), LP power (11.18 mW against 12 mW), the range-change settling at ss_hot (526 ns against 600 ns) the hold slack of the control logic (0.099 ns), and in the receiver the IF input resistance with if2en low (938.9 Ω against 900 Ω at ff_cold). CI's 24 min 50 s leaves about 5 minutes of its 30-minute budget.
+The drawn LNA core passes the kit's DRC and LVS, measures 548 x 375 µm and carries 2150 fF of extracted wiring capacitance in 480 capacitors. The drawn mixer core passes both, measures 203.2 x 259.8 µm and carries 522 fF. All four planted faults are caught: the shorted replica feed by itrim_hl, the open cascode collector via by LVS, a frame-length slip in rxfe_ctrl by ctrl_failures, and IF coils typed 51 nH for 15 nH by model_trimmed_gain. The CI run took 29 min 39 s on 8 cores, with the front end's configuration running beside the three others on five of the eight cores: 1736 s for rxfe.toml (1095 s for its rows and 641 s for its three faults, of which the IF-coil fault reruns the model bench at every corner), 14 s for rxfe_core.toml, 108 s for rxfe_mixer_core.toml and 1183 s for rxfe_rx.toml. The RF transients of the gain, ripple, model and receiver benches take 4 ps steps, which read 0.03 dB above 2 ps at tt (note ci-time). The stretch row that is missed is listed in `signoff/pending`, which CI prints.
+
+The thinnest margins in that run are the IF sideband from ripple on vcc in LP at ss_cold (-41.3 dBc against -40 dBc), the span margin of the untrimmed current with mismatch (2.7% at ff_cold, sample 10), the largest collector-emitter voltage (1.53 V against 1.6 V at ss_cold, in the LO buffer), LP power (11.17 mW against 12 mW) and the range-change settling at ss_hot (526 ns against 600 ns), and in the receiver the IF input resistance with if2en low (938.9 Ω against 900 Ω at ff_cold). CI's time is the thinnest of all.
 
 ## Records
 
-These runs are outside CI and were made once on 2026-12-24 with the extracted core and the mixer and LO buffer as schematics. Each names its make target and commit. doc/datasheet.rst gives them in full.
+These runs are outside CI. Each names its make target and commit. Those on commit 1ec23bf and the strap records ran with the present circuit and both cores extracted. The others were made on 2026-12-24 with the extracted LNA core, the mixer and LO buffer as schematics with estimated wire loads and the former single 1.5 pF RF coupling capacitor, and were not run again after the mixer core was drawn. doc/datasheet.rst gives them in full.
+
+LNA core straps (`make strap-trim` and `make strap-noise`, commit d018ece, the straps' effective resistance in series with the extracted netlist): Q1's current at code 6 falls 0.30% in LP and 0.40% in HL at tt, the trim keeps codes 7 and 7, and the LP noise figure at ss_hot is 2.440 dB against 2.428 dB with capacitance alone.
+
+Largest collector-emitter voltage at the ff_wcs_cold crossing (`signoff sim benches/records.toml vce --corner ff_wcs_cold`, commit 1ec23bf): 1.53 V in the LO buffer (Q6, LP pair), against 1.57 V before the mixer core was drawn.
+
+Supply ripple at 1 MHz on vcclna and 2 MHz on vcc (`make ripple-1mhz`, commit 1ec23bf, tt): The run with the window from IF period 32 read -35.4 dBc (vcclna) and -53.8 dBc (vcc) in LP and -51.7 and -48.7 dBc in HL. The LP vcclna figure is the carrier's first settling, a 2 % fall over the first 40 periods of the window that the fit of a 1 µs window cannot follow, so the target now opens the window at period 160..
 
 I/Q mixer alone at tt (`make mixer2-alone`, commit 6f76ea1, schematic, ideal 25 % phases at 644 MHz and a copy of the IF tank as the source): the baseband over the IF at the mixer's input is 0.838 for I and for Q, 0.0002 dB apart and 90.00 degrees in quadrature, and a switch measures at most 96.8 Ω from 0 to 0.5 V on its channel. The IF at the input is 0.267 of the tank's open-circuit voltage, and 0.439 with the phases held low in the run that note mixer2-if-loading names.
 
@@ -87,7 +102,7 @@ Model compression at tt (`make model-compression`, commit d70cd4b): -33.75 dBm i
 
 Production trim over 100 000 model samples at tt (`make model-trim` steps on commit e58ba65, whose LNA current parameters the file regenerated after the HL shunt keeps to 10 nA, the DAC's spread fitted to 30 mismatch samples of the trim bench): the worst error after trim is 2.14% in LP and 2.10% in HL, and the untrimmed error at code 6 reaches 22.9%.
 
-Mixer noise figure at tt, an estimate from .noise with the switching pair frozen (`make mixer-noise`, commit 721a44a for LP and 6f76ea1 for HL, after the HL shunt across the IF): 6.87 dB DSB and 9.96 dB SSB in LP, 9.82 and 12.87 dB in HL, from a 50 Ω source at the RF port. Noise from the LO buffer entering at the switch bases leads it (note mixer-noise-lo-buffer).
+Mixer noise figure at tt, an estimate from .noise with the switching pair frozen (`make mixer-noise`, commit 1ec23bf, the mixer and LO buffer as schematics without wire loads, with the two-capacitor RF input): 6.60 dB DSB and 9.76 dB SSB in LP, 9.46 and 12.58 dB in HL, from a 50 Ω source at the RF port. Noise from the LO buffer entering at the switch bases leads it (note mixer-noise-lo-buffer).
 
 Production trim over 300 fixed-seed samples at tt (`make trim-mc`, commit 72f5cb8): every sample converged. The worst error after trim is 1.89% in LP (sample 167) and 1.87% in HL (sample 108), the least span margin 4.1% (sample 239), and the untrimmed error at code 6 reaches 17.6% (sample 239), above 6% in 125 samples.
 
@@ -95,7 +110,7 @@ Held codes over temperature at tt (`make temp-sweep`, commit 72f5cb8): the codes
 
 Supply to LNA current at tt (`make supply-transfer`, commit 72f5cb8): 0.10 mA/V in LP and 0.31 mA/V in HL at 1 kHz, 0.91 and 1.41 mA/V at 10 MHz, and 1.86 and 1.93 mA/V at 1 GHz, where the wiring capacitance of the core dominates.
 
-Operating point at tt (`make operating-point`, commit 72f5cb8): Q1's emitter current is 2.93 mA in LP and 7.74 mA in HL. The LO buffer's tail splits 50.2% to Q6 when quiescent and swings from 0.2% to 99.6% over an LO period with -5 dBm available.
+Operating point at tt (`make operating-point`, commit 1ec23bf): Q1's emitter current is 2.93 mA in LP and 7.74 mA in HL. The LO buffer's tail splits 50.2% to Q6 when quiescent and swings from 0.2% to 99.6% over an LO period with -5 dBm available.
 
 Crossings (`make crossings`, every block's shortest bench at each crossing, extracted core). The gain, S11, NF, IIP3 and trim columns come from commit 72f5cb8, whose circuit differs from today's only in the 2 pF ground of o1b, and the four corners of the CI run give the same figures of those kinds as before that change. The VCE column comes from the vce bench with the largest test input of each range on commit 9ff83a5, and the phase margin, supply-step and range-change columns from `signoff sim benches/records.toml supply_step bias_loop range_step --corner C` on commit 098046c. The crossings were not run again after the HL shunt across the first IF was added, which moves the HL IIP3 at tt from 6.97 to 6.91 dBm and leaves the LP figures within 0.03 dB. Every row holds at every crossing.
 
