@@ -568,7 +568,7 @@ Records
 
 These runs lie outside CI. The first group ran on commit 1ec23bf with the present circuit (the strap records on commit d018ece). The others were made once on 2026-12-24 with the extracted LNA core and the mixer and LO buffer as schematics with estimated wire loads and the former single 1.5 pF RF coupling capacitor, and were not run again after the mixer core was drawn.
 
-**Supply ripple at 1 MHz** (``make ripple-1mhz``, commit 1ec23bf, tt). The run with the window from IF period 32 read -35.4 dBc (vcclna) and -53.8 dBc (vcc) in LP and -51.7 and -48.7 dBc in HL. The LP vcclna figure is the carrier's first settling, a 2 % fall over the first 40 periods of the window that the fit of a 1 µs window cannot follow, so the target now opens the window at period 160. That rerun has not been recorded yet, so the 1 MHz figure in LP is not shown to meet -40 dBc.
+**Supply ripple at 1 MHz** (``make ripple-1mhz``, commit 1ec23bf, tt). The run with the window from IF period 32 read -35.4 dBc (vcclna) and -53.8 dBc (vcc) in LP and -51.7 and -48.7 dBc in HL. The LP vcclna figure is the carrier's first settling, a 2 % fall over the first 40 periods of the window that the fit of a 1 µs window cannot follow, so the target now opens the window at period 160. With the window from IF period 160 (commit 0c994ef), the sidebands lie at -70.1 dBc (vcclna) and -53.0 dBc (vcc) in LP, and at -48.7 and -48.5 dBc in HL, all under -40 dBc.
 
 **Largest collector-emitter voltage at the ff_wcs_cold crossing** (``signoff sim benches/records.toml vce --corner ff_wcs_cold``, commit 1ec23bf). The largest test input of each range gives at most 1.53 V, in the LO buffer's Q6 with the LP pair, against 1.57 V before the mixer core was drawn and 1.6 V allowed.
 

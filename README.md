@@ -90,7 +90,7 @@ LNA core straps (`make strap-trim` and `make strap-noise`, commit d018ece, the s
 
 Largest collector-emitter voltage at the ff_wcs_cold crossing (`signoff sim benches/records.toml vce --corner ff_wcs_cold`, commit 1ec23bf): 1.53 V in the LO buffer (Q6, LP pair), against 1.57 V before the mixer core was drawn.
 
-Supply ripple at 1 MHz on vcclna and 2 MHz on vcc (`make ripple-1mhz`, commit 1ec23bf, tt): The run with the window from IF period 32 read -35.4 dBc (vcclna) and -53.8 dBc (vcc) in LP and -51.7 and -48.7 dBc in HL. The LP vcclna figure is the carrier's first settling, a 2 % fall over the first 40 periods of the window that the fit of a 1 µs window cannot follow, so the target now opens the window at period 160. That rerun has not been recorded yet, so the 1 MHz figure in LP is not shown to meet -40 dBc..
+Supply ripple at 1 MHz on vcclna and 2 MHz on vcc (`make ripple-1mhz`, commit 1ec23bf, tt): The run with the window from IF period 32 read -35.4 dBc (vcclna) and -53.8 dBc (vcc) in LP and -51.7 and -48.7 dBc in HL. The LP vcclna figure is the carrier's first settling, a 2 % fall over the first 40 periods of the window that the fit of a 1 µs window cannot follow, so the target now opens the window at period 160. With the window from IF period 160 (commit 0c994ef), the sidebands lie at -70.1 dBc (vcclna) and -53.0 dBc (vcc) in LP, and at -48.7 and -48.5 dBc in HL, all under -40 dBc..
 
 I/Q mixer alone at tt (`make mixer2-alone`, commit 6f76ea1, schematic, ideal 25 % phases at 644 MHz and a copy of the IF tank as the source): the baseband over the IF at the mixer's input is 0.838 for I and for Q, 0.0002 dB apart and 90.00 degrees in quadrature, and a switch measures at most 96.8 Ω from 0 to 0.5 V on its channel. The IF at the input is 0.267 of the tank's open-circuit voltage, and 0.439 with the phases held low in the run that note mixer2-if-loading names.
 
